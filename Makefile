@@ -1,0 +1,37 @@
+# coquina build, tests and sign-off
+
+PYTHON      ?= python3
+NGSPICE_SRC ?= $(abspath $(dir $(shell readlink -f $(shell command -v ngspice)))/../share/ngspice/scripts/src)
+COSIM       := build/cosim
+RTL         := rtl/sar_cosim.sv rtl/sar.sv
+
+.PHONY: all cosim convert test signoff clean
+
+all: cosim
+
+cosim: $(COSIM)/sar_cosim.so
+
+# the same steps as ngspice's vlnggen script, which cannot name a .sv top
+$(COSIM)/sar_cosim.so: $(RTL)
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	verilator -Wall --Mdir $(COSIM)/obj --prefix Vlng --cc $(RTL)
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\(.*\);.*/VL_DATA(\1,\2/p' $(COSIM)/obj/Vlng.h > $(COSIM)/obj/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\(.*\);.*/VL_DATA(\1,\2/p' $(COSIM)/obj/Vlng.h > $(COSIM)/obj/outputs.h
+	: > $(COSIM)/obj/inouts.h
+	$(PYTHON) scripts/check_cosim_ports.py $(COSIM)/obj/inputs.h $(COSIM)/obj/outputs.h
+	verilator -Wall --Mdir $(COSIM)/obj --prefix Vlng --CFLAGS -I$(NGSPICE_SRC) --CFLAGS -fpic \
+	    --cc --build --exe $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp $(RTL)
+	g++ --shared $(COSIM)/obj/verilator_shim.o $(COSIM)/obj/verilated.o $(COSIM)/obj/verilated_threads.o \
+	    $(COSIM)/obj/Vlng__ALL.a -pthread -lpthread -o $@
+
+convert: cosim
+	$(PYTHON) benches/convert.py
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/coquina.toml
+
+clean:
+	rm -rf build

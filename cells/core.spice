@@ -1,0 +1,90 @@
+* dual-capacitor sample-and-hold with strongarm comparator
+
+.subckt core_inv in out vdd vss wn=0.42 wp=0.84 len=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={len} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={len} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends core_inv
+
+.subckt core_nand a b y vdd vss
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends core_nand
+
+* two fingers share the drain on the held side (b), which halves the junction that leaks onto it
+.subckt core_tgate a b on onb vdd vss wn=10 wp=10
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=2 ad={wn*0.145} as={wn*0.29} pd={wn+0.58} ps={2*wn+1.16}
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=2 ad={wp*0.145} as={wp*0.29} pd={wp+0.58} ps={2*wp+1.16}
+.ends core_tgate
+
+.subckt core_sample vin vs on onb vdd vss
+xsw vin vs on onb vdd vss core_tgate wn=10 wp=10
+.ends core_sample
+
+.subckt core_half top vs on onb vdd vss
+xsw top vs on onb vdd vss core_tgate wn=10 wp=10
+.ends core_half
+
+.subckt core vin vdac ph0 ph1 ph2 clkc cmp vdd vss
+
+* phase buffers
+xb0 ph0 ph0b vdd vss core_inv
+xb0n ph0b ph0n vdd vss core_inv wn=0.84 wp=1.68
+xb1 ph1 ph1b vdd vss core_inv
+xb1n ph1b ph1n vdd vss core_inv wn=0.84 wp=1.68
+xb2 ph2 ph2b vdd vss core_inv
+xb2n ph2b ph2n vdd vss core_inv wn=0.84 wp=1.68
+xbc clkc clkb vdd vss core_inv
+xbcn clkb clk vdd vss core_inv wn=0.84 wp=1.68
+
+* switches
+xs0 vin vs ph0n ph0b vdd vss core_sample
+xs1 top1 vs ph1n ph1b vdd vss core_half
+xs2 top2 vs ph2n ph2b vdd vss core_half
+
+* c1, eight 1 pf units
+xc1a top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1b top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1c top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1d top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1e top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1f top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1g top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1h top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* c2, eight 1 pf units
+xc2a top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2b top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2c top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2d top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2e top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2f top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2g top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2h top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* estimated wire loads
+cwvs vs vss 30f
+cwt1 top1 vss 20f
+cwt2 top2 vss 20f
+
+* strongarm
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinp p vs tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+xinm q vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+xlna xa xb p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnb xb xa q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpa xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpb xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrq q clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xra xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrb xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcp p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* sr latch
+xsa xa cmpb cmp vdd vss core_nand
+xsb xb cmp cmpb vdd vss core_nand
+
+.ends core

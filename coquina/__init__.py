@@ -1,0 +1,1 @@
+"""Measurement and simulation code of the coquina channel benches."""
