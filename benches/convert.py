@@ -39,9 +39,9 @@ def main(argv=None):
     header, netlist = typical_files(args.folder.resolve())
     gain_select = 1 if args.range == "fine" else 0
     started = time.process_time()
-    conversion = channel.Conversion(args.input_mv * 1e-3, gain_select)
+    run = channel.Run((channel.Frame(args.input_mv * 1e-3),), gain_select)
     os.environ["SPICE_USERINIT_DIR"] = str(args.folder.resolve())
-    code, code_range, _ = channel.convert(conversion, args.folder, "conversion", header, netlist, 1.8)
+    [(code, code_range)], _ = channel.convert(run, args.folder, "conversion", header, netlist, 1.8)
     cpu = time.process_time() - started + sum(os.times()[2:4])
     ideal = 512 + args.input_mv * 1e-3 * (8 if gain_select else 1) * 1024
     print(f"range {args.range}, input {args.input_mv:+.3f} mV: code {code} (ideal {ideal:.1f}), code_range {code_range}")

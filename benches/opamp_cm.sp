@@ -20,7 +20,7 @@ vic ic 0 0.9
 vid in_p ic dc 0 ac 1
 xamp in_p in_m out ibias ok vdd 0 opamp
 
-* dc servo holds out at 0.9 V and opens above a few mHz
+* ideal dc servo holds out at 0.9 V and is open at 10 Hz
 vref ref 0 0.9
 eerr err 0 out ref 1
 rlp err lp 1g

@@ -10,7 +10,7 @@ vcm vcm 0 0.9
 vbridge bridge 0 0.9
 vdac vdac 0 0.9
 
-* 16 pF load
+* 16 pF load, injected between the op-amp output (a) and its load (b)
 rp1 bridge inp1 1k
 rn1 bridge inn1 1k
 ib1 vdd ibias1 1u
@@ -53,20 +53,17 @@ let g1 = db(t1)
 let g2 = db(t2)
 let p1 = 180 + cph(t1) * 180 / pi
 let p2 = 180 + cph(t2) * 180 / pi
-meas ac f1 when g1=0 fall=1
-meas ac f2 when g2=0 fall=1
-meas ac pm1 find p1 when g1=0 fall=1
-meas ac pm2 find p2 when g2=0 fall=1
-meas ac t0_db find g1 at=1k
+meas ac ugf_c16_hz when g1=0 fall=1
+meas ac ugf_hold_hz when g2=0 fall=1
+meas ac pm_c16_deg find p1 when g1=0 fall=1
+meas ac pm_hold_deg find p2 when g2=0 fall=1
+meas ac loop_1khz_db find g1 at=1k
 
-let pm_c16_deg = pm1
-let pm_hold_deg = pm2
-let pms = vector(2)
-let pms[0] = pm1
-let pms[1] = pm2
-let pm_deg = vecmin(pms)
-let ugf_mhz = f1 / 1e6
-let ugf_hold_mhz = f2 / 1e6
-print pm_deg pm_c16_deg pm_hold_deg ugf_mhz ugf_hold_mhz
+let margins = vector(2)
+let margins[0] = pm_c16_deg
+let margins[1] = pm_hold_deg
+let pm_deg = vecmin(margins)
+let ugf_mhz = ugf_c16_hz / 1e6
+print pm_deg ugf_mhz
 .endc
 .end

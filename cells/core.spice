@@ -1,5 +1,3 @@
-* dual-capacitor sample-and-hold with strongarm comparator
-
 .subckt core_inv in out vdd vss wn=0.42 wp=0.84 len=0.15
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={len} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={len} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -13,13 +11,14 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 .ends core_nand
 
 * two fingers share the drain on the held side (b), which halves the junction that leaks onto it
-.subckt core_tgate a b on onb vdd vss wn=10 wp=10
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=2 ad={wn*0.145} as={wn*0.29} pd={wn+0.58} ps={2*wn+1.16}
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=2 ad={wp*0.145} as={wp*0.29} pd={wp+0.58} ps={2*wp+1.16}
+.subckt core_tgate a b on onb vdd vss wn=10 wp=10 lp=0.35
+xn b on a vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=2 ad={wn*0.145} as={wn*0.29} pd={wn+0.58} ps={2*wn+1.16}
+xp b onb a vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=2 ad={wp*0.145} as={wp*0.29} pd={wp+0.58} ps={2*wp+1.16}
 .ends core_tgate
 
+* the nmos drain junction and the pmos subthreshold current set the leakage onto vs at ff_hot, so the nmos stays narrow and the pmos is long
 .subckt core_sample vin vs on onb vdd vss
-xsw vin vs on onb vdd vss core_tgate wn=10 wp=10
+xsw vin vs on onb vdd vss core_tgate wn=10 wp=20 lp=0.5
 .ends core_sample
 
 .subckt core_half top vs on onb vdd vss
@@ -69,9 +68,10 @@ cwt1 top1 vss 20f
 cwt2 top2 vss 20f
 
 * strongarm
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinp p vs tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
-xinm q vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+* the wide lvt pair still carries about 0.5 ua with its gates at 0.4 v at ss_cold, and the small tail current stretches integration past 50 ns at ff_hot
+xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp p vs tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
+xinm q vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
 xlna xa xb p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnb xb xa q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpa xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,11 +80,22 @@ xrp p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xrq q clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xra xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrb xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcp p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* the tail is precharged so the reset state, and with it the gate charge on vs, does not depend on how long the reset lasted
+xrt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tail bias, on only while clk is high
+xbref nb vss clk clk sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbdio nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboff nb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output buffers, so the latch's own edges do not kick xa and xb
+xoa xa xai vdd vss core_inv
+xob xb xbi vdd vss core_inv
+xoa2 xai xab vdd vss core_inv
+xob2 xbi xbb vdd vss core_inv
 
 * sr latch
-xsa xa cmpb cmp vdd vss core_nand
-xsb xb cmp cmpb vdd vss core_nand
+xsa xab cmpb cmp vdd vss core_nand
+xsb xbb cmp cmpb vdd vss core_nand
 
 .ends core

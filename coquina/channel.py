@@ -1,4 +1,9 @@
-"""Single conversions of the whole channel in ngspice, with the logic cosimulated through d_cosim."""
+"""Conversions of the whole channel in ngspice, with the logic cosimulated through d_cosim.
+
+One run resets the channel once and converts a list of frames, each a single conversion of its own DC
+level. The bridge steps to a frame's level as the frame before it publishes its code, which is where the
+frame's track phase begins.
+"""
 
 import dataclasses
 import os
@@ -11,21 +16,20 @@ LEVELS = ("cells/pga.spice", "cells/coquina.spice")
 LEAVES = ("cells/opamp.spice", "cells/pga_net.spice", "cells/core.spice", "cells/dac.spice", "cells/phase.spice")
 COSIM = ROOT / "build/cosim/sar_cosim.so"
 
-PERIOD = 2.5e-6
-FIRST_EDGE = 0.25e-6
-# rst_n is held over two rising edges, so that range has passed its synchroniser before g8 stops
-# following it; the counter then runs from 10.25 us and the first frame is published at 47.75 us
-RESET_RELEASE = 3e-6
-PUBLISH = 47.75e-6
-READ = PUBLISH + 0.75e-6
-STOP = PUBLISH + 1.0e-6
+# frame timing of benches/harness.spice: first code published at 47.75 us, then one every 16 cycles
+FIRST_PUBLISH = 47.75e-6
+FRAME = 40e-6
+READ_DELAY = 0.75e-6
+STEP_TIME = 100e-9
 FULL_SCALE = {0: 0.5, 1: 0.0625}
+OPTIONS = ".options klu"
 
 # strike: double exponential of 20.74 fC, 5 ps rise and 100 ps fall
 STRIKE_CHARGE = 20.74e-15
 STRIKE_RISE = 5e-12
 STRIKE_FALL = 100e-12
 
+# phase edges of the first frame, from which strike instants are placed
 EDGES = {
     "t_sample": "v(xdut.ph1)='vdd/2' fall=1",
     "t_clkc_first": "v(xdut.clkc)='vdd/2' rise=1",
@@ -40,89 +44,102 @@ class Strike:
     time: float
     charge: float = STRIKE_CHARGE
 
-    def lines(self):
+    def line(self, name):
         peak = self.charge / (STRIKE_FALL - STRIKE_RISE)
-        return [f"istrike 0 {self.node} exp(0 {peak:.6g} {self.time:.9g} {STRIKE_RISE:g} {self.time:.9g} {STRIKE_FALL:g})"]
+        return f"i{name} 0 {self.node} exp(0 {peak:.6g} {self.time:.9g} {STRIKE_RISE:g} {self.time:.9g} {STRIKE_FALL:g})"
 
 
 @dataclasses.dataclass(frozen=True)
-class Conversion:
+class Frame:
     level: float
+    strike: Strike = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    frames: tuple
     range: int
     ibias: float = 1e-6
-    strike: Strike = None
     edges: bool = False
 
 
-def bench(conversion):
-    """The bench around one instance of the channel: bridge, clock, references, bias and reset."""
-    half = conversion.level / 2
-    lines = [
-        f".model sar_logic d_cosim simulation=\"./{COSIM.name}\"",
-        "vdd vdd 0 {vdd}",
-        "vcm vcm 0 0.9",
-        "vrefp vrefp 0 1.4",
-        "vrefn vrefn 0 0.4",
-        f"ibias vdd ibias {conversion.ibias:g}",
-        "* 2 kohm bridge at balance: 1 kohm from each output",
-        f"vbridgep bridgep 0 {0.9 + half:.9g}",
-        f"vbridgen bridgen 0 {0.9 - half:.9g}",
-        "rbridgep bridgep inp 1k",
-        "rbridgen bridgen inn 1k",
-        "* clock through a kit inverter",
-        f"vclock clock_n 0 pulse({{vdd}} 0 {FIRST_EDGE:g} 2n 2n {PERIOD / 2 - 2e-9:g} {PERIOD:g})",
-        "xclock clock_n 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1",
-        f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 2e-9:g} {{vdd}})",
-        f"vrange range 0 {{{conversion.range}*vdd}}",
-        "xdut inp inn range clk rst_n vcm vrefp vrefn ibias",
-        "+ " + " ".join(f"code{bit}" for bit in range(9, -1, -1)) + " code_range valid vdd 0 coquina",
-    ]
-    if conversion.strike:
-        lines += conversion.strike.lines()
+def publish_time(index):
+    return FIRST_PUBLISH + index * FRAME
+
+
+def bridge(frames):
+    """PWL sources of the 2 kohm bridge: each frame's level from the previous frame's publish edge."""
+    points = {"p": [(0.0, 0.9 + frames[0].level / 2)], "n": [(0.0, 0.9 - frames[0].level / 2)]}
+    for index, frame in enumerate(frames[1:], 1):
+        start = publish_time(index - 1)
+        for side, sign in (("p", 1), ("n", -1)):
+            points[side] += [(start, points[side][-1][1]), (start + STEP_TIME, 0.9 + sign * frame.level / 2)]
+    lines = []
+    for side in ("p", "n"):
+        pairs = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points[side])
+        lines.append(f"vbridge{side} bridge{side} 0 pwl({pairs})")
+    return lines + ["* bridge at balance: 1 kohm from each output", "rbridgep bridgep inp 1k", "rbridgen bridgen inn 1k"]
+
+
+def bench(run):
+    lines = [f".include \"{ROOT / 'benches/harness.spice'}\"",
+             f".param range_select={run.range} bias_current={run.ibias:g}",
+             f".model sar_logic d_cosim simulation=\"./{COSIM.name}\"", *bridge(run.frames)]
+    lines += [frame.strike.line(f"strike{index}") for index, frame in enumerate(run.frames) if frame.strike]
     return lines
 
 
-def measures(conversion):
-    lines = [f".meas tran code{bit} find v(code{bit}) at={READ:g}" for bit in range(10)]
-    lines += [f".meas tran valid find v(valid) at={READ:g}", f".meas tran code_range find v(code_range) at={READ:g}"]
-    if conversion.edges:
+def figure_names(run):
+    names = [f"{name}_f{index}" for index in range(len(run.frames)) for name in (*(f"code{bit}" for bit in range(10)), "valid", "code_range")]
+    return names + (list(EDGES) if run.edges else [])
+
+
+def measures(run):
+    lines = []
+    for index in range(len(run.frames)):
+        read = publish_time(index) + READ_DELAY
+        lines += [f".meas tran code{bit}_f{index} find v(code{bit}) at={read:.9g}" for bit in range(10)]
+        lines += [f".meas tran {name}_f{index} find v({name}) at={read:.9g}" for name in ("valid", "code_range")]
+    if run.edges:
         lines += [f".meas tran {name} when {where}" for name, where in EDGES.items()]
     saved = ["v(valid)", "v(code_range)", *(f"v(code{bit})" for bit in range(10))]
-    if conversion.edges:
+    if run.edges:
         saved += ["v(xdut.ph1)", "v(xdut.clkc)"]
     return [".save " + " ".join(saved), *lines]
 
 
-def deck(conversion, header, netlist, step="5n"):
-    text = ["* coquina single conversion", f".include \"{header}\"", f".include \"{netlist}\""]
+def deck(run, header, netlist):
+    stop = publish_time(len(run.frames) - 1) + READ_DELAY + 0.25e-6
+    text = ["* coquina conversions", f".include \"{header}\"", f".include \"{netlist}\""]
     text += [f".include \"{ROOT / level}\"" for level in LEVELS]
-    text += bench(conversion) + measures(conversion)
-    text += [f".tran {step} {STOP:g}", ".end"]
+    text += bench(run) + measures(run)
+    # the step limit is left to the truncation error; a 5 ns limit took four times the cpu
+    text += [OPTIONS, f".tran 5n {stop:.9g} 0 100n", ".end"]
     return "\n".join(text) + "\n"
 
 
-def bits_to_code(figures, vdd):
-    """The published code, after checking that every output sits near a rail and valid is high."""
-    levels = [figures[f"code{bit}"] for bit in range(10)] + [figures["valid"], figures["code_range"]]
+def frame_code(figures, index, vdd):
+    """The code published for a frame, after checking that every output sits near a rail and valid is high."""
+    names = [f"code{bit}_f{index}" for bit in range(10)] + [f"valid_f{index}", f"code_range_f{index}"]
+    levels = [figures[name] for name in names]
     if any(0.2 * vdd < level < 0.8 * vdd for level in levels):
-        raise ngspice.SimulationFailed(f"an output is between the rails at the read time: {levels}")
-    if figures["valid"] < 0.5 * vdd:
-        raise ngspice.SimulationFailed("valid is low when the first code should be published")
-    return sum(1 << bit for bit in range(10) if figures[f"code{bit}"] > 0.5 * vdd), int(figures["code_range"] > 0.5 * vdd)
+        raise ngspice.SimulationFailed(f"frame {index}: an output is between the rails at the read time: {levels}")
+    if figures[f"valid_f{index}"] < 0.5 * vdd:
+        raise ngspice.SimulationFailed(f"frame {index}: valid is low when its code should be published")
+    code = sum(1 << bit for bit in range(10) if figures[f"code{bit}_f{index}"] > 0.5 * vdd)
+    return code, int(figures[f"code_range_f{index}"] > 0.5 * vdd)
 
 
-def convert(conversion, folder, name, header, netlist, vdd):
-    """Run one conversion in folder and return (code, code_range, figures)."""
+def convert(run, folder, name, header, netlist, vdd):
+    """Simulate run in folder. Returns ([(code, code_range) for each frame], figures)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    link = folder / COSIM.name
     if not COSIM.is_file():
         raise ngspice.SimulationFailed(f"{COSIM} is missing: run make first")
+    link = folder / COSIM.name
     if not link.exists():
         os.symlink(COSIM, link)
     path = folder / f"{name}.sp"
-    path.write_text(deck(conversion, header, netlist))
-    names = [f"code{bit}" for bit in range(10)] + ["valid", "code_range"] + (list(EDGES) if conversion.edges else [])
-    figures = ngspice.run(path, names)
-    code, code_range = bits_to_code(figures, vdd)
-    return code, code_range, figures
+    path.write_text(deck(run, header, netlist))
+    figures = ngspice.run(path, figure_names(run), minutes=60)
+    return [frame_code(figures, index, vdd) for index in range(len(run.frames))], figures

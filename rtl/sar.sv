@@ -122,6 +122,10 @@ module sar (
     assign tap_row    = trial[9:5];
     assign tap_column = trial[4:0] ^ {5{trial[5]}};
     assign row        = 32'd1 << tap_row;
-    assign col        = 32'd1 << tap_column;
+
+    // the column gates open while a comparison is requested, so vdac holds on
+    // its 16 pF as vs does on C1 and C2, and the comparator's gate charge moves
+    // both inputs alike instead of only vs while the string restores vdac
+    assign col        = cmpreq ? 32'd0 : 32'd1 << tap_column;
 
 endmodule

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // ngspice d_cosim wrapper: its shim takes vectors of at most 31 bits and
 // maps index 0 to the msb, and vlnggen lists ports in its own order
 module sar_cosim (

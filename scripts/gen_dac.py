@@ -8,19 +8,27 @@ ROWS = 32
 COLUMNS = 32
 UNITS = ROWS * COLUMNS
 
-# res_high_po unit: 14.3 ohm of head plus 10.1 ohm of body is 24.4 ohm at tt
+# res_high_po unit of 24.4 ohm at tt, 14.3 of it head, about 0.8 % mismatch
 UNIT_W = 24
 UNIT_L = 0.5
 
-# tap switches, lvt, sized for at most 2 kohm through tap and column at ss_cold
-NMOS_W = 6
+# tap switch widths (nmos, pmos) by row
+# keep them near 1.4 kohm of path at ss_cold and no wider, because every column line
+# hangs its switch junctions on the selected row and slows vdac
+ROW_SWITCHES = (
+    (range(0, 6), 2, 0),
+    (range(6, 10), 3, 0),
+    (range(10, 12), 4, 0),
+    (range(12, 18), 4, 20),
+    (range(18, 20), 0, 20),
+    (range(20, 22), 0, 16),
+    (range(22, 26), 0, 12),
+    (range(26, 32), 0, 8),
+)
 NMOS_L = 0.15
-PMOS_W = 24
 PMOS_L = 0.35
-GATE_ROWS = range(13, 17)
-NMOS_ROWS = range(0, 13)
 
-COLUMN_W = 48
+COLUMN_W = 40
 
 # 16 pF on vdac as 1 pF mim units
 CAP_UNITS = 16
@@ -44,41 +52,57 @@ def tap_node(k):
     return f"tap{k}"
 
 
-def junctions(width):
-    return f"ad={width * 0.29:.3g} as={width * 0.29:.3g} pd={2 * width + 0.58:.3g} ps={2 * width + 0.58:.3g}"
+def junctions(width, fingers):
+    # two fingers put the shared drain in the middle, which halves its junction
+    if fingers == 1:
+        return f"ad={width * 0.29:.3g} as={width * 0.29:.3g} pd={2 * width + 0.58:.3g} ps={2 * width + 0.58:.3g}"
+    return (f"nf=2 ad={width * 0.145:.3g} as={width * 0.29:.3g} "
+            f"pd={width + 0.58:.3g} ps={2 * width + 1.16:.3g}")
+
+
+def fingers(width):
+    return 2 if width >= 4 else 1
 
 
 def nmos(name, drain, gate, source, width, length):
     return (f"x{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8_lvt "
-            f"w={width} l={length} {junctions(width)}")
+            f"w={width} l={length} {junctions(width, fingers(width))}")
 
 
 def pmos(name, drain, gate, source, width, length):
     return (f"x{name} {drain} {gate} {source} vdd sky130_fd_pr__pfet_01v8_lvt "
-            f"w={width} l={length} {junctions(width)}")
+            f"w={width} l={length} {junctions(width, fingers(width))}")
+
+
+def row_switches(row):
+    for rows, nmos_w, pmos_w in ROW_SWITCHES:
+        if row in rows:
+            return nmos_w, pmos_w
+    raise ValueError(f"row {row} has no switch size")
 
 
 def row_kind(row):
-    if row in NMOS_ROWS:
-        return "nmos"
-    if row in GATE_ROWS:
+    nmos_w, pmos_w = row_switches(row)
+    if nmos_w and pmos_w:
         return "gate"
-    return "pmos"
+    return "nmos" if nmos_w else "pmos"
 
 
 def inverter_cell():
     return [
         ".subckt dac_inv in out vdd vss",
-        f"xn out in vss vss sky130_fd_pr__nfet_01v8 w={INVERTER_NMOS_W} l=0.15 {junctions(INVERTER_NMOS_W)}",
-        f"xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={INVERTER_PMOS_W} l=0.15 {junctions(INVERTER_PMOS_W)}",
+        f"xn out in vss vss sky130_fd_pr__nfet_01v8 w={INVERTER_NMOS_W} l=0.15 {junctions(INVERTER_NMOS_W, 1)}",
+        f"xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={INVERTER_PMOS_W} l=0.15 {junctions(INVERTER_PMOS_W, 1)}",
         ".ends dac_inv",
     ]
 
 
 def row_lines(row):
     kind = row_kind(row)
+    nmos_w, pmos_w = row_switches(row)
     first = ROWS * row
-    lines = [f"* row {row}, taps {first} to {first + COLUMNS - 1}, {kind} switches"]
+    sizes = {"nmos": f"nfet w={nmos_w}", "pmos": f"pfet w={pmos_w}", "gate": f"gates w={nmos_w}/{pmos_w}"}
+    lines = [f"* row {row}, taps {first} to {first + COLUMNS - 1}, {sizes[kind]}"]
 
     for k in range(first, first + COLUMNS):
         lines.append(f"xr{k} {tap_node(k)} {tap_node(k + 1)} vss sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}")
@@ -91,10 +115,10 @@ def row_lines(row):
         k = tap_index(row, column)
         tap = tap_node(k)
         line = f"line{column}"
-        if kind != "pmos":
-            lines.append(nmos(f"n{k}", line, f"rowt{row}", tap, NMOS_W, NMOS_L))
-        if kind != "nmos":
-            lines.append(pmos(f"p{k}", line, f"rowb{row}", tap, PMOS_W, PMOS_L))
+        if nmos_w:
+            lines.append(nmos(f"n{k}", line, f"rowt{row}", tap, nmos_w, NMOS_L))
+        if pmos_w:
+            lines.append(pmos(f"p{k}", line, f"rowb{row}", tap, pmos_w, PMOS_L))
     return lines
 
 
@@ -120,9 +144,8 @@ def netlist():
         "",
         f".subckt dac vrefp vrefn {rows} {columns} vdac vdd vss",
         "",
-        f"* res_high_po w={UNIT_W} l={UNIT_L} is 24.4 ohm at tt, 25.0 kohm for the string",
-        f"* tap switches: nfet w={NMOS_W} on rows below 0.8 V, pfet w={PMOS_W} above 0.93 V,",
-        "* both on the middle rows, for at most 1.4 kohm with the column gate at ss_cold",
+        f"* res_high_po w={UNIT_W} l={UNIT_L} is 24.4 ohm at tt, 14.3 of it head, so 25.0 kohm for the string",
+        "* lvt tap switches: nfet below 0.78 V, pfet above 0.96 V, transmission gates between",
     ]
     for row in range(ROWS):
         lines += [""] + row_lines(row)

@@ -39,7 +39,14 @@ module sar_tb;
         held = 512.0 + input_lsb * (g8 ? 8.0 : 1.0);
     end
 
-    assign cmp = held > tap(row, col);
+    // the column gates are blanked during a comparison, so the comparator
+    // decides on the tap that vdac held when the request rose
+    int held_tap;
+
+    always @(row, col)
+        if (col != 0) held_tap = tap(row, col);
+
+    assign cmp = held > held_tap;
 
     int passed = 0, failed = 0;
 
@@ -92,6 +99,14 @@ module sar_tb;
                 judge($sformatf("range toggled in cycle %0d, code matches code_range", cycle),
                       code == expected(code_range));
             end
+        end
+
+        // no column gate is on while a comparison is requested
+        repeat (32) begin
+            @(negedge clk);
+            #100;
+            if (cmpreq) judge("column gates open during a comparison", col == 32'd0);
+            else judge("one column gate on between comparisons", $countones(col) == 1);
         end
 
         // missing bias holds valid low, after the synchroniser's two edges

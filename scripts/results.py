@@ -1,0 +1,34 @@
+"""Write the results table of README.md from a signoff run's spec/table.md.
+
+Usage: python3 scripts/results.py build/signoff/coquina "RUN DESCRIPTION"
+The table between the README's results markers is replaced; nothing else is touched.
+"""
+
+import pathlib
+import sys
+
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+
+def table(folder, run):
+    lines = [f"Figures from {run}. Every figure comes from the schematic (no layout is extracted yet); "
+             "'worst' is the worst value over the corners or samples that the row names.", "",
+             "| Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|"]
+    for line in (folder / "spec/table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        about, limit, worst, unit, where, _, _, status = cells
+        lines.append(f"| {about} | {limit} {unit}".rstrip() + f" | {worst} {unit} | {where} | {status} |")
+    return "\n".join(lines)
+
+
+def main(folder, run):
+    folder = pathlib.Path(folder)
+    readme = pathlib.Path(__file__).resolve().parent.parent / "README.md"
+    text = readme.read_text()
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(f"{head}{BEGIN}\n{table(folder, run)}\n{END}{tail}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -1,0 +1,40 @@
+# Design failures
+
+Each failure met while building Coquina, with its cause and fix.
+
+## Logic and cosimulation
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The wrapper for d_cosim did not compile with one 79-bit output vector. | ngspice's Verilator shim reads each port through `int` bit masks, so a port of more than 32 bits becomes a wide Verilator type that it cannot address. | The outputs are split into one 15-bit and four 16-bit vectors, and the build checks their order against the netlist (scripts/check_cosim_ports.py). |
+| The first frame after reset converted at gain 1 with range high, and code_range reported gain 1. | rst_n was released before the first clock edge, so g8 took its last value in reset from a range synchroniser that had not yet filled. | The bench holds rst_n low over two rising edges. rst_n must be held for at least two clock cycles, as the datasheet states. |
+
+## PGA
+
+| Failure | Cause | Fix |
+|---|---|---|
+| ngspice stopped at ss_cold with "Pclm is not positive". | The bias detector's pull-up was one pfet_01v8 of w = 0.42 um and l = 20 um, outside the model's fitted range. | Two devices of l = 10 um in series. |
+| bias_ok read low with the bias present. | The first pull-up (w = 0.42 um, l = 8 um) gave 1.1 uA, more than the 1 uA copy of the bias. | A weaker stacked pull-up (0.40 to 0.72 uA over corners) against a 2 uA copy. |
+| Phase margin at gain 1 was 48 degrees at tt. | The gain-1 tap's 55 kOhm against about 0.25 pF of op-amp input capacitance adds a pole near the unity-gain frequency. | Nulling resistor of about 18 kOhm and Cc of about 4.3 pF, which place a left-half-plane zero near the output pole. |
+| Mirror currents and the unity-gain frequency read 15 % off in hand runs. | Hand runs lacked `set ngbehavior=hsa`, which changes how the kit's nf is read. | Hand runs use the same start-up file as sign-off. |
+| The THD reader refused the waveform files as non-uniform. | ngspice writes 9 digits by default, too few for a 1 ppm check of the time step. | The deck sets numdgt=12. |
+| The THD post found no waveform file. | signoff starts a post script in the project root, not in the run folder. | The configuration passes $SIGNOFF_DIR/thd_g1.txt and $SIGNOFF_DIR/thd_g8.txt. |
+
+## Core and phase
+
+| Failure | Cause | Fix |
+|---|---|---|
+| ngspice found no model for small lvt PMOS switches. | pfet_01v8_lvt has no model bin below l = 0.35 um. | Every lvt PMOS has l of 0.35 um or more. |
+| The comparator's reset kick drove the isolated vs above vdd, and vs lost 7 LSB a cycle at 1.4 V. | Ø1 and Ø2 opened together with the comparator's reset, so the reset charge landed on vs alone and forward-biased its junctions. | Ø1 and Ø2 open one phase delay after clkc falls, so the reset charge returns to C1 and C2. |
+| The bit 9 decision was offset by about 0.4 LSB against later bits. | The comparator's tail node floated during reset, so the gate charge on vs depended on how long the reset had lasted. | The tail is precharged to vdd during reset. |
+| The comparator integrated for only 23 to 37 ns at tt, and the pair was too weak at 0.4 V at ss_cold. | A narrow pair (w = 40, l = 0.5 um) on a long-channel tail. | A wide l = 1 um pair on a clocked 1 uA tail mirror: 111 ns or more at ff_hot. |
+| The sampling switch leaked 105 pA at ff_hot. | NMOS drain junction leakage and PMOS subthreshold current near 1.4 V compete. | A narrow NMOS and a 0.5 um PMOS. |
+| Whole-channel codes were off by up to 7 LSB at tt on the fine sweep. | The comparator's pair draws up to 11 mV of gate charge from both inputs while it evaluates. vdac recovers through the string while vs cannot, so a slow decision sees up to 10 LSB of false input. | The logic opens every column gate while a comparison is requested, so vdac holds on its 16 pF as vs does and the gate charge moves both inputs alike. |
+
+## DAC
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The bit 8 step settled to 1.98 LSB in 1.2 us at ss_cold. | Wide tap switches and column gates hung about 44 pF of junction on vdac instead of 18 pF. | Tap switches graded by row to the least width that keeps 1.4 kOhm of path at ss_cold, two fingers with the shared drain on the line, 40 um column gates: 0.225 LSB. |
+| A DAC transient of one conversion took 370 s of CPU. | The default sparse solver spent about 9 ms an iteration factoring the string, and a 10 ns step in the tran line also capped the time step. | `.options klu` in every whole-channel and DAC transient, and no small step cap. |
+| The tap leakage figure was biased by 0.06 LSB. | The bench estimated the unloaded vdac from the mean of +1 uA and -1 uA test currents, which the switch's nonlinearity skews. | A point with no test current. |
