@@ -17,7 +17,9 @@ def table(folder, run):
     for line in (folder / "spec/table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         about, limit, worst, unit, where, _, _, status = cells
-        lines.append(f"| {about} | {limit} {unit}".rstrip() + f" | {worst} {unit} | {where} | {status} |")
+        limit = limit if limit == "no limit" else f"{limit} {unit}".strip()
+        worst = f"{worst} {unit}".strip() if worst else "none"
+        lines.append(f"| {about} | {limit} | {worst} | {where} | {status} |")
     return "\n".join(lines)
 
 

@@ -29,7 +29,18 @@ Each failure met while building Coquina, with its cause and fix.
 | The bit 9 decision was offset by about 0.4 LSB against later bits. | The comparator's tail node floated during reset, so the gate charge on vs depended on how long the reset had lasted. | The tail is precharged to vdd during reset. |
 | The comparator integrated for only 23 to 37 ns at tt, and the pair was too weak at 0.4 V at ss_cold. | A narrow pair (w = 40, l = 0.5 um) on a long-channel tail. | A wide l = 1 um pair on a clocked 1 uA tail mirror: 111 ns or more at ff_hot. |
 | The sampling switch leaked 105 pA at ff_hot. | NMOS drain junction leakage and PMOS subthreshold current near 1.4 V compete. | A narrow NMOS and a 0.5 um PMOS. |
-| Whole-channel codes were off by up to 7 LSB at tt on the fine sweep. | The comparator's pair draws up to 11 mV of gate charge from both inputs while it evaluates. vdac recovers through the string while vs cannot, so a slow decision sees up to 10 LSB of false input. | The logic opens every column gate while a comparison is requested, so vdac holds on its 16 pF as vs does and the gate charge moves both inputs alike. |
+| Whole-channel codes were off by up to 7 LSB at tt on the fine sweep. | The comparator's pair draws up to 11 mV of gate charge from both inputs while it evaluates. vdac recovers through the string while vs cannot, so a slow decision sees up to 10 LSB of false input. | The logic opens every column gate while a comparison is requested, so vdac holds on its 16 pF as vs does and the gate charge moves both inputs alike. The gates' own charge then shifts vdac by about -1.2 to -1.9 mV, mostly as a gain error. |
+| With the column gates blanked, a comparison with 10 LSB of input still ended in the wrong state. | The SR latch's NAND gates loaded xa and xb directly, and their switching edge coupled back into the StrongARM outputs and drove its regeneration the wrong way. | Two inverters between each StrongARM output and the latch. |
+
+## Whole-channel simulation
+
+| Failure | Cause | Fix |
+|---|---|---|
+| One conversion had not finished after 20 minutes of CPU. | The tran line's 5 ns step also capped the largest time step, and the default sparse solver was slow on the string. | `.options klu` and a step limit of 100 ns: about 300 s of CPU a conversion at tt, still six times the plan's 45 s. |
+| At ff_hot the third frame of each three-frame run converted 200 to 369 codes off (fine range); the first two frames were within 5 codes. | Not found yet; it is open. | None yet. The sign-off run of the clean clone of commit dbbcd91 shows it in sweep_fine at ff_hot. |
+| A C2 strike (negative) mid-conversion at ff_hot moved the code by 253 LSB, and a vs strike in the bit 9 comparison at ss_cold by 15 LSB. | The bit 9 case is the one that the strike bench's second level was added to catch: the comparator does not average the strike out at ss_cold. The ff_hot case is not explained yet. | None yet; both stand on the open list. |
+| The comparator bench gave no figure at any corner under sign-off. | Its timed decisions look for cmp edges after each clkc edge, and with vdac fed through 7 kOhm the decisions at 0.25 LSB did not come out as the bench expects, so the measures tcmp and cend found nothing and signoff voided the run. | None yet; the bench must hold vdac on 16 pF as the channel now does. |
+| With `method=gear` a 20 mV fine-range input converted to 960 instead of about 667. | Not found. Trapezoidal integration gives the expected code, and loose tolerances (reltol = 3e-3) moved it by 12 codes. | Channel runs keep trapezoidal integration and the default tolerances. |
 
 ## DAC
 
