@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building Coquina, with its cause and fix.
+Each failure met while building Coquina, with its cause and fix. Every figure comes from a schematic simulation: a design run of the block's own bench while it was built, or, where a row says so, the sign-off run of .ci/run on a clean clone of commit dbbcd91.
 
 ## Logic and cosimulation
 
