@@ -128,10 +128,10 @@ start of the next frame's six track cycles. The logic runs in ngspice through d_
 the analog blocks through bridges with 5 ns edges that drive inverters inside each block. Noise is absent
 from these transients.
 
-Simulation is slow. One whole-channel conversion took 313 s of CPU at tt on an idle machine
-(benches/convert.py, before the column gates were blanked during comparisons), and 434 s at tt and 471 s
-at ss_cold as single-frame runs beside the clean-clone sign-off run of commit dbbcd91, against 45 s and
-60 s in the plan. The DAC's 1508 transistors set the cost of every Newton iteration. That sign-off run
+Simulation is slow. One whole-channel conversion took 296 s of CPU at tt on an idle machine
+(`make convert` on commit 63f4ad2, 20 mV on the fine range, code 669), and 434 s at tt and 471 s at
+ss_cold as single-frame runs beside the clean-clone sign-off run of commit dbbcd91, against 45 s and 60 s
+in the plan. The DAC's 1508 transistors set the cost of every Newton iteration. That sign-off run
 took 5,801 s of wall time in .ci/run on 8 cores.
 
 The measurement code (endpoint fit and level placement, THD, strike moves, reading ngspice's output) and
