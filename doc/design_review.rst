@@ -35,14 +35,14 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        8 pF, while the comparator's kickback needs 11 to 22 pF against 16 pF on vs.
      - serious
      - 16 pF on vdac matched to vs, string of 25 kOhm (40 uA), unit of about 24 Ohm
-     - bench dac_settle (row dac_settling); bench comparator (row comparator_kickback)
+     - bench dac_settle (row dac_settling); bench comparator (row comparator_kickback, not measured yet: the bench is voided and open)
    * - 4
      - A strike on vs during a comparison leaves vs only through the half switches, and a fast
        comparator integrates the spike as input, so bit 9 can flip. The plan struck only C1.
      - serious
      - the strike bench also hits vs during the bit 9 and bit 0 comparisons; the comparator
        integrates for at least 50 ns
-     - bench strike (row strike); bench comparator (row comparator_integration)
+     - bench strike (row strike); bench comparator (row comparator_integration, not measured yet: the bench is voided and open)
    * - 5
      - A strike on an SR latch node between decision and read flips the bit for any input.
      - serious
@@ -78,7 +78,7 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - serious
      - one conversion timed first (at most 45 s at tt, 60 s at any corner); model agreement inside
        the sweep benches; mismatch on the fine range only
-     - CPU time of one conversion, in the datasheet
+     - CPU time of one conversion and of .ci/run, in the README and the open list (both over the plan)
    * - 11
      - A standard-threshold PMOS mirror load caps the PGA's input common mode at 0.98 to 1.07 V at
        ss_cold, against inputs up to 1.025 V.
