@@ -1,9 +1,7 @@
-"""Single-event strikes on the held sample, each against its own level's unstruck conversion.
+"""Single-event strikes on the held sample, each frame against an unstruck frame of its level at the same
+position in its run.
 
-Level a (unstruck code near 515) takes a strike at each of four instants of hold, both polarities: C1's top
-plate while isolated after sampling, vs during the bit 9 comparison, C2's top plate while isolated
-mid-conversion, vs during the bit 0 comparison. Level b (near 508) takes the bit 9 strike on vs again, so
-that a wrong bit 9 decision shows as a large move on either side of mid-scale.
+Usage: python3 benches/strike.py, run by signoff with its SIGNOFF_* environment.
 """
 
 import pathlib
@@ -16,46 +14,75 @@ from coquina.ngspice import SimulationFailed  # noqa: E402
 
 RANGE = 0
 LSB = 1.0 / 1024
+# near codes 515 and 508, so that a wrong bit 9 decision shows on either side of mid-scale
 LEVELS = {"a": 3.5 * LSB, "b": -3.5 * LSB}
-NODES = {"c1": "xdut.xcore.top1", "vs": "xdut.xcore.vs", "c2": "xdut.xcore.top2"}
-# a strike on vs lands 5 ns after clkc rises, inside the comparator's integration time
-INSIDE_DECISION = 5e-9
+NODES = {"c1": "xdut.xcore.top1", "vs": "xdut.xcore.vs", "c2": "xdut.xcore.top2", "vdac": "xdut.vdac"}
 ISOLATED = 0.4e-6
+# strikes on vs from the start of the pair's conduction, so that they fall inside its integration
+AFTER_CONDUCTION = (0.0, 20e-9, 50e-9)
+VDAC_DELAY = 20e-9
+INSTANTS = ("c1_after_sample", "c2_mid_conversion",
+            *(f"vs_bit{bit}_{delay * 1e9:.0f}ns" for bit in (9, 0) for delay in AFTER_CONDUCTION), "vdac_bit9")
 
 
-def instants(edges):
-    return {
-        "c1_after_sample": ("c1", edges["t_sample"] + ISOLATED),
-        "vs_bit9": ("vs", edges["t_clkc_first"] + INSIDE_DECISION),
-        "c2_mid_conversion": ("c2", edges["t_clkc_fifth_fall"] + ISOLATED),
-        "vs_bit0": ("vs", edges["t_clkc_last"] + INSIDE_DECISION),
-    }
+def instants(edges, position):
+    """Strike node and time of every case, for the frame at position in its run."""
+    def edge(name):
+        return edges[f"{name}_f{position}"]
+
+    found = {"c1_after_sample": ("c1", edge("t_sample") + ISOLATED),
+             "c2_mid_conversion": ("c2", edge("t_clkc_fifth_fall") + ISOLATED),
+             "vdac_bit9": ("vdac", edge("t_conduct_first") + VDAC_DELAY)}
+    for bit, conduction in ((9, edge("t_conduct_first")), (0, edge("t_conduct_last"))):
+        for delay in AFTER_CONDUCTION:
+            found[f"vs_bit{bit}_{delay * 1e9:.0f}ns"] = ("vs", conduction + delay)
+    return found
+
+
+def cases():
+    """(level, instant, sign) of every struck frame; sign 0 strikes nothing."""
+    chosen = {"a": INSTANTS, "b": [name for name in INSTANTS if name.startswith("vs_bit9")]}
+    found = [(level, instant, sign) for level, names in chosen.items() for instant in names for sign in (1, -1)]
+    return found + [("a", "none", 0)]
+
+
+def frame(level, instant, sign, edges, position):
+    if not sign:
+        return channel.Frame(LEVELS[level])
+    node, time = instants(edges, position)[instant]
+    return channel.Frame(LEVELS[level], channel.Strike(NODES[node], time, sign * channel.STRIKE_CHARGE))
 
 
 def main():
     setting = benchrun.Setting()
-    clean, edges = setting.convert([channel.Frame(level) for level in LEVELS.values()], RANGE, "unstruck", edges=True)
-    unstruck = dict(zip(LEVELS, clean))
+    size = benchrun.FRAMES_PER_RUN
+    references = setting.convert_runs([[channel.Frame(LEVELS[name])] * size for name in LEVELS], RANGE, "unstruck",
+                                      edges=True)
+    unstruck = {name: codes for name, (codes, _) in zip(LEVELS, references)}
+    edges = {name: figures for name, (_, figures) in zip(LEVELS, references)}
     for name, level in LEVELS.items():
-        print(f"level {name}: input {level * 1e3:+.4f} mV, unstruck code {unstruck[name]}")
+        print(f"level {name}: input {level * 1e3:+.4f} mV, unstruck codes {unstruck[name]}")
 
-    cases = []
+    runs, placed = [], []
     for name in LEVELS:
-        chosen = instants(edges) if name == "a" else {"vs_bit9": instants(edges)["vs_bit9"]}
-        cases += [(name, instant, node, time, sign) for instant, (node, time) in chosen.items() for sign in (1, -1)]
-    # frame k of a run is struck k frames after the first frame's edges
-    frames = [channel.Frame(LEVELS[name], channel.Strike(NODES[node], time + (index % benchrun.FRAMES_PER_RUN) * channel.FRAME,
-                                                        sign * channel.STRIKE_CHARGE))
-              for index, (name, _, node, time, sign) in enumerate(cases)]
-    codes, _ = setting.convert(frames, RANGE, "struck")
+        mine = [case for case in cases() if case[0] == name]
+        for start in range(0, len(mine), size):
+            chunk = mine[start:start + size]
+            runs.append([frame(*case, edges[name], position) for position, case in enumerate(chunk)])
+            placed += [(case, position) for position, case in enumerate(chunk)]
+    struck = [code for codes, _ in setting.convert_runs(runs, RANGE, "struck") for code in codes]
 
-    moves = [strike.Move(f"{name} {instant} {'+' if sign > 0 else '-'}", unstruck[name], code)
-             for (name, instant, _, _, sign), code in zip(cases, codes)]
-    for move in moves:
-        print(f"{move.label}: code {move.struck}, move {move.lsb:+d} LSB")
-    worst = strike.worst_move(moves)
-    print(f"worst strike: {worst.label}")
-    print(f"move_lsb = {abs(worst.lsb)}")
+    moves = {"hold": [], "vdac": [], "none": []}
+    for ((name, instant, sign), position), code in zip(placed, struck):
+        label = f"{name} {instant} {'+-'[sign < 0] if sign else ''} frame {position}"
+        move = strike.Move(label, unstruck[name][position], code)
+        moves["none" if not sign else "vdac" if instant.startswith("vdac") else "hold"].append(move)
+        print(f"{label}: code {code}, move {move.lsb:+d} LSB")
+    worst = {kind: strike.worst_move(found) for kind, found in moves.items()}
+    print(f"worst strike: {worst['hold'].label}")
+    print(f"move_lsb = {abs(worst['hold'].lsb)}")
+    print(f"vdac_move_lsb = {abs(worst['vdac'].lsb)}")
+    print(f"quiet_move_lsb = {abs(worst['none'].lsb)}")
     print(f"charge_fc = {channel.STRIKE_CHARGE * 1e15:.2f}")
 
 

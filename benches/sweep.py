@@ -21,10 +21,10 @@ def main(name):
     setting = benchrun.Setting()
 
     ends = linearity.end_levels(channel.FULL_SCALE[gain_select])
-    (low_code, high_code), _ = setting.convert([channel.Frame(level) for level in ends], gain_select, "ends")
+    low_code, high_code = setting.convert([channel.Frame(level) for level in ends], gain_select, "ends")
     line = linearity.EndLine(ends[0], low_code, ends[1], high_code)
     levels = line.inner_levels()
-    codes, _ = setting.convert([channel.Frame(level) for level in levels], gain_select, "inner")
+    codes = setting.convert([channel.Frame(level) for level in levels], gain_select, "inner")
 
     for level, code in zip([*ends, *levels], [low_code, high_code, *codes]):
         print(f"input {level * 1e3:+9.4f} mV: code {code:4d}, error {line.error(level, code):+.3f} LSB")

@@ -6,7 +6,7 @@ import pathlib
 
 from . import channel
 
-# frames a run; each run pays about 30 s of set-up and 10 us of reset, and runs of one bench go in parallel
+# frames a run; each run pays about 20 s of set-up and 8 us of reset, and runs of one bench go in parallel
 FRAMES_PER_RUN = 3
 PARALLEL_RUNS = 4
 
@@ -18,15 +18,21 @@ class Setting:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
 
-    def convert(self, frames, gain_select, tag, edges=False):
-        """Codes of a list of frames, in runs of at most FRAMES_PER_RUN. Returns (codes, edges of the first run)."""
-        chunks = [frames[start:start + FRAMES_PER_RUN] for start in range(0, len(frames), FRAMES_PER_RUN)]
-        runs = [channel.Run(tuple(chunk), gain_select, edges=edges and index == 0) for index, chunk in enumerate(chunks)]
+    def convert_runs(self, runs, gain_select, tag, edges=False):
+        """Codes of each run, a list of frame lists. Returns [(codes, figures)] in the order of runs."""
+        jobs = [channel.Run(tuple(frames), gain_select, edges=edges) for frames in runs]
         with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
             done = list(pool.map(lambda pair: channel.convert(pair[1], self.folder, f"{tag}{pair[0]}", self.header,
-                                                              self.netlist, self.vdd), enumerate(runs)))
-        codes = [result for frames_done, _ in done for result in frames_done]
-        for code, code_range in codes:
-            if code_range != gain_select:
-                raise ValueError(f"{tag}: code_range is {code_range}, the run was at range {gain_select}")
-        return [code for code, _ in codes], done[0][1]
+                                                              self.netlist, self.vdd), enumerate(jobs)))
+        results = []
+        for index, (frames_done, figures) in enumerate(done):
+            for code, code_range in frames_done:
+                if code_range != gain_select:
+                    raise ValueError(f"{tag}{index}: code_range is {code_range}, the run was at range {gain_select}")
+            results.append(([code for code, _ in frames_done], figures))
+        return results
+
+    def convert(self, frames, gain_select, tag):
+        """Codes of a list of frames, in runs of at most FRAMES_PER_RUN."""
+        runs = [frames[start:start + FRAMES_PER_RUN] for start in range(0, len(frames), FRAMES_PER_RUN)]
+        return [code for codes, _ in self.convert_runs(runs, gain_select, tag) for code in codes]

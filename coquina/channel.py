@@ -22,20 +22,40 @@ FRAME = 40e-6
 READ_DELAY = 0.75e-6
 STEP_TIME = 100e-9
 FULL_SCALE = {0: 0.5, 1: 0.0625}
-OPTIONS = ".options klu"
+# bypass skips devices whose terminals did not move, which is most of the string's switches
+OPTIONS = ".options klu bypass=1"
+# with XSPICE devices present ngspice drops trtol from 7 to 1, which tripled the time points of a conversion
+CONTROL = (".control", "set xtrtol=7", ".endc")
 
 # strike: double exponential of 20.74 fC, 5 ps rise and 100 ps fall
 STRIKE_CHARGE = 20.74e-15
 STRIKE_RISE = 5e-12
 STRIKE_FALL = 100e-12
 
-# phase edges of the first frame, from which strike instants are placed
-EDGES = {
-    "t_sample": "v(xdut.ph1)='vdd/2' fall=1",
-    "t_clkc_first": "v(xdut.clkc)='vdd/2' rise=1",
-    "t_clkc_fifth_fall": "v(xdut.clkc)='vdd/2' fall=5",
-    "t_clkc_last": "v(xdut.clkc)='vdd/2' rise=10",
-}
+CYCLE = 2.5e-6
+SAMPLE_CYCLE = 6
+
+# first-stage node of the comparator whose fall marks the input pair's conduction
+CONDUCTION_NODE = "xdut.xcore.fn"
+CONDUCTION_DROP = 0.02
+
+
+def frame_start(index):
+    """Cycle 0 of frame index, where its track phase begins."""
+    return publish_time(index - 1)
+
+
+def edges(index):
+    """Measures of the phase edges of frame index, from which strike instants are placed."""
+    sample = frame_start(index) + SAMPLE_CYCLE * CYCLE
+    request = sample + CYCLE / 2
+    conduct = f"v({CONDUCTION_NODE})='vdd-{CONDUCTION_DROP}' fall=1"
+    return {
+        f"t_sample_f{index}": f"v(xdut.ph1)='vdd/2' fall=1 td={sample - 0.1e-6:.9g}",
+        f"t_conduct_first_f{index}": f"{conduct} td={request:.9g}",
+        f"t_clkc_fifth_fall_f{index}": f"v(xdut.clkc)='vdd/2' fall=5 td={request:.9g}",
+        f"t_conduct_last_f{index}": f"{conduct} td={request + 9 * CYCLE:.9g}",
+    }
 
 
 @dataclasses.dataclass(frozen=True)
@@ -91,7 +111,9 @@ def bench(run):
 
 def figure_names(run):
     names = [f"{name}_f{index}" for index in range(len(run.frames)) for name in (*(f"code{bit}" for bit in range(10)), "valid", "code_range")]
-    return names + (list(EDGES) if run.edges else [])
+    if run.edges:
+        names += [name for index in range(len(run.frames)) for name in edges(index)]
+    return names
 
 
 def measures(run):
@@ -101,10 +123,10 @@ def measures(run):
         lines += [f".meas tran code{bit}_f{index} find v(code{bit}) at={read:.9g}" for bit in range(10)]
         lines += [f".meas tran {name}_f{index} find v({name}) at={read:.9g}" for name in ("valid", "code_range")]
     if run.edges:
-        lines += [f".meas tran {name} when {where}" for name, where in EDGES.items()]
+        lines += [f".meas tran {name} when {where}" for index in range(len(run.frames)) for name, where in edges(index).items()]
     saved = ["v(valid)", "v(code_range)", *(f"v(code{bit})" for bit in range(10))]
     if run.edges:
-        saved += ["v(xdut.ph1)", "v(xdut.clkc)"]
+        saved += ["v(xdut.ph1)", "v(xdut.clkc)", f"v({CONDUCTION_NODE})"]
     return [".save " + " ".join(saved), *lines]
 
 
@@ -114,7 +136,7 @@ def deck(run, header, netlist):
     text += [f".include \"{ROOT / level}\"" for level in LEVELS]
     text += bench(run) + measures(run)
     # the step limit is left to the truncation error; a 5 ns limit took four times the cpu
-    text += [OPTIONS, f".tran 5n {stop:.9g} 0 100n", ".end"]
+    text += [OPTIONS, f".tran 5n {stop:.9g} 0 100n", *CONTROL, ".end"]
     return "\n".join(text) + "\n"
 
 
