@@ -23,7 +23,7 @@ READ_DELAY = 0.75e-6
 STEP_TIME = 100e-9
 FULL_SCALE = {0: 0.5, 1: 0.0625}
 # bypass skips devices whose terminals did not move, which is most of the string's switches
-OPTIONS = ".options klu bypass=1"
+OPTIONS = ".options klu bypass=1 acct"
 # with XSPICE devices present ngspice drops trtol from 7 to 1, which tripled the time points of a conversion
 CONTROL = (".control", "set xtrtol=7", ".endc")
 
@@ -36,7 +36,7 @@ CYCLE = 2.5e-6
 SAMPLE_CYCLE = 6
 
 # first-stage node of the comparator whose fall marks the input pair's conduction
-CONDUCTION_NODE = "xdut.xcore.fn"
+CONDUCTION_NODE = "xdut.xcore.dip"
 CONDUCTION_DROP = 0.02
 
 

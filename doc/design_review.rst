@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, against the
 specification and its locked limits. Each finding below was fixed in the plan, and no limit was
-eased. The last column names the bench, row or test of this repository that covers the finding.
+eased. Findings 14 to 26 were found on the first build, by simulating its netlists and by reading
+them. The last column names the bench, row or test of this repository that covers the finding.
 Rows of signoff/coquina.toml that are not locked are the project's own.
 
 .. list-table::
@@ -99,6 +100,84 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - the strike bench converts two levels, near codes 515 and 508, and strikes vs 5 ns after
        clkc rises in the bit 9 comparison at each, against each level's own unstruck code
      - bench strike (levels a and b)
+   * - 14
+     - One conversion at tt took 286 s of CPU (20,013 Newton iterations at 10 ms, 4,636 time
+       points, 1,129 of them rejected) and 434 s beside a running sign-off, so .ci/run took 93 to
+       97 minutes on 8 cores and would not finish on 2.
+     - serious
+     - budget measured with eight conversions at once (150 s at tt, 200 s at any corner); bypass,
+       the default truncation tolerance and fewer edges
+     - CPU table in the README (scripts/conversion_cpu.py); conversion_cpu and ci_time in
+       signoff/pending while over
+   * - 15
+     - At ff_hot the fine sweep lost whole codes (200 to 369 off) in second and third frames,
+       because the comparator latched the wrong way with 193 mV and 299 mV of input.
+     - serious
+     - the comparator of finding 19
+     - sweep_fine at ff_hot (row code_error_fine)
+   * - 16
+     - The held value bows with level: about 0.7 LSB after endpoint correction at ff_hot against a
+       share of 0.2.
+     - serious
+     - linearity budget by block
+     - bench hold (row hold_pedestal_bow) at every corner; the sweeps
+   * - 17
+     - With the column gates open during each comparison, vdac read -1.7, +0.8 and +3.1 mV against
+       taps 256, 512 and 768 at ff_hot.
+     - serious
+     - DAC share of 0.5 LSB measured by its own bench, taps near the column gates' cut-offs
+       included
+     - bench dac_error (row dac_error_bow) at every corner
+   * - 18
+     - The comparator bench gave no figure at any corner, so its rows were never measured.
+     - serious
+     - bench rebuilt with vdac held on 16 pF
+     - bench comparator (rows comparator_*) at every corner
+   * - 19
+     - The StrongARM's 1 uA tail let the losing output stall near the tail node, so the SR latch
+       could end in either state; decisions with 154 mV to 299 mV of input were lost.
+     - serious
+     - a decision held rail to rail until reset at every corner, level and tolerance
+     - bench comparator (row comparator_held); one tt conversion at default tolerance, reltol =
+       2e-3 and gear (doc/tolerance.md)
+   * - 20
+     - The strike bench compared a struck frame with an unstruck frame of another position in its
+       run.
+     - serious
+     - struck and unstruck frames of the same level at the same position
+     - bench strike (row strike) and its frame struck by nothing (row strike_quiet)
+   * - 21
+     - The vs strike landed 5 ns after clkc rose, while the clocked tail still held the pair off,
+       so the strike row never tested the comparator's integration.
+     - serious
+     - strike instants and integration time taken from the pair's own conduction
+     - bench strike (vs struck at conduction, 20 ns and 50 ns later); row comparator_integration
+   * - 22
+     - DAC settling met its limit with little margin (0.225 against 0.25 LSB at ss_cold).
+     - minor
+     - settling judged up to the opening of the column gates, at the corner's own supply
+     - bench dac_settle (row dac_settling), bench dac_path
+   * - 23
+     - Measured on an idle machine, the CPU budget does not close under CI's own load.
+     - serious
+     - budget stated under eight conversions at once
+     - the CPU table of finding 14
+   * - 24
+     - The range synchroniser has no reset, so g8 is unknown until the third rising edge in Icarus.
+     - minor
+     - rst_n resets the range synchroniser
+     - logic_reset (listed in signoff/pending until the reset test is built)
+   * - 25
+     - With blanking, vdac is a held node with 64 column-gate drains that no strike hit, and its
+       capacitance was not matched to that of vs.
+     - minor
+     - vdac struck as a project case; capacitances matched
+     - bench strike (row strike_vdac); bench dac_error
+   * - 26
+     - The DAC error was seen only at taps where both devices of a column gate conduct.
+     - minor
+     - dac_error covers taps near 64, 128, 896 and 960
+     - bench dac_error at ss_cold
 
 Checked and found to close in the plan: the power table, the SNDR noise table, the strike
 arithmetic (1.30 mV, 1.49 LSB with low MIM capacitance), phase ordering and bit timing, PGA
