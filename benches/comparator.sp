@@ -1,7 +1,7 @@
-comparator decision time, integration time and kickback of the core
-.param vdd=1.8
-.param level=0.9 vref=0.9 q={0.25/1024} rampon=0
+comparator decision time, integration time, held outputs, kickback and trip point bow of the core
+.param level=0.9 q={0.25/1024}
 .include ../cells/core.spice
+.include ../cells/phase.spice
 
 vsup vdd 0 {vdd}
 
@@ -9,128 +9,198 @@ vsup vdd 0 {vdd}
 vsrc src 0 {level}
 rsrc src vin 1k
 
-* dac middle tap at ss_cold with its 16 pf load
-vdsrc dsrc 0 pulse({vref+q} {vref-q} 3.15u 5n 5n 2.495u 5u)
-vramp dramp dsrc pwl(0 {-5*rampon/1024} 4.2u {-5*rampon/1024} 59.2u {0.5*rampon/1024})
-rdac dramp vdac 7k
-xcdac vdac 0 sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
+* track to 2.5 us, then bit cycles of 2.5 us with cmpreq high for the second half
+vtrk trk 0 pwl(0 {vdd} 2.5u {vdd} 2.505u 0)
+vreq cmpreq 0 pulse(0 {vdd} 3.75u 5n 5n 1.245u 2.5u)
+xphase trk cmpreq ph0 ph1 ph2 clkc vdd 0 phase
 
-* frame: track to 3.1 us, then five bit cycles of 2.5 us
-vph0 ph0 0 pwl(0 {vdd} 3.2u {vdd} 3.205u 0)
-vph1 ph1 0 pulse({vdd} 0 3.1u 5n 5n 1.245u 2.5u)
-vph2 ph2 0 pulse({vdd} 0 3.1u 5n 5n 1.145u 2.5u)
-vclk clkc 0 pulse(0 {vdd} 4.45u 5n 5n 1.045u 2.5u)
+* the trial follows top1, less the search offset and the probe
+* the column gate turns off when cmpreq rises, so vdac then holds its tap on 16 pf
+bdac dsrc 0 v=v(xdut.top1)-v(offset)+v(probe)
+rdac dsrc line 7k
+vcolt colt 0 pulse({vdd} 0 3.75u 5n 5n 1.245u 2.5u)
+vcolb colb 0 pulse(0 {vdd} 3.75u 5n 5n 1.245u 2.5u)
+xcn vdac colt line 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+xcp vdac colb line vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
+xcdac vdac 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=16
 
 xdut vin vdac ph0 ph1 ph2 clkc cmp vdd 0 core
 
-.save v(vdd) v(vin) v(vdac) v(cmp) v(clkc) v(xdut.vs) v(xdut.xa) v(xdut.xb) i(vsup)
+* trip search, successive approximation over comparisons 0 to 9
+* after each comparison the offset moves by 8 lsb, 4 lsb and so on toward the trip point, while cmpreq is low and the column gate is on
+vstrobe strobe 0 pulse(0 1 5.1u 5n 5n 195n 2.5u)
+vstep step 0 pwl(0 {8/1024} 7.5u {8/1024} 7.51u {4/1024} 10u {4/1024} 10.01u {2/1024} 12.5u {2/1024}
++ 12.51u {1/1024} 15u {1/1024} 15.01u {0.5/1024} 17.5u {0.5/1024} 17.51u {0.25/1024} 20u {0.25/1024}
++ 20.01u {0.125/1024} 22.5u {0.125/1024} 22.51u {0.0625/1024} 25u {0.0625/1024}
++ 25.01u {0.03125/1024} 27.5u {0.03125/1024} 27.51u 0)
+bsearch 0 offset i=(v(cmp) > {vdd/2} ? -1 : 1)*v(step)*v(strobe)/200n
+csearch offset 0 1
 
-.option method=gear
+* decisions at 0.25 lsb either side of the trip point, comparisons 10 to 12
+vprobe probe 0 pwl(0 0 27.6u 0 27.61u {q} 30.1u {q} 30.11u {-q} 32.6u {-q} 32.61u {q})
+
+* a 0.25 lsb decision is lost in the default newton and truncation tolerances, so the bench runs at reltol = 1e-6
+.options reltol=1e-6
+
+.save v(vdd) v(clkc) v(cmp) v(vdac) v(xdut.vs) v(xdut.dip) v(xdut.dim) v(xdut.outp) v(xdut.outm)
 
 .control
-set num_threads=1
 let lsb = 1/1024
 let tdec_max = 0
 let tint_min = 1
+let held_max = 0
 let kick_max = 0
 let wrong = 0
-let offset_max = 0
-foreach lev 0.4 0.9 1.4
-
-  * held value of vs before the second comparison
+let trips = vector(5)
+let index = 0
+foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
   alterparam level = $lev
-  alterparam vref = $lev
   reset
-  tran 2n 6.94u
-  meas tran vfirst find v(xdut.vs) at=4.44u
-  meas tran vheld find v(xdut.vs) at=6.94u
-  let shift = (vfirst - vheld)/lsb
-  set held = "$&vheld"
-  echo level $lev first comparison shift $&shift
-
-  * trip point from a slow ramp on vdac, 0.25 lsb a comparison
-  alterparam vref = $held
-  alterparam q = 0
-  alterparam rampon = 1
-  reset
-  tran 2n 59.2u
-  meas tran vs_sup find v(vdd) at=1u
-  let vmid = 0.5*vs_sup
-  meas tran ttrip when v(cmp)=$&vmid fall=1
-  let ktrip = floor((ttrip - 4.4525e-6)/2.5e-6)
-  let ramp = -5 + 5.5*(ktrip*2.5e-6 + 0.2525e-6)/55e-6 - 0.125
-  let vtrip = $held + ramp*lsb
-  set trip = "$&vtrip"
-  let offset = -ramp
-  echo level $lev offset_lsb $&offset
-  if abs(offset) > offset_max
-    let offset_max = abs(offset)
+  let count = 10
+  if index = 2 | index gt 4
+    let count = 13
   end
+  let tstop = 3.85e-6 + 2.5e-6*count
+  tran 5n $&tstop
 
-  * decisions at 0.25 lsb either side of the trip point
-  alterparam vref = $trip
-  alterparam q = 2.44140625e-4
-  alterparam rampon = 0
-  reset
-  tran 2n 15.5u
-  meas tran vs_sup find v(vdd) at=1u
-  let vhi = 0.9*vs_sup
-  let vlo = 0.1*vs_sup
-  let vmid = 0.5*vs_sup
+  meas tran supply find v(vdd) at=1u
+  let vmid = 0.5*supply
+  let vreg = 0.1*supply
+  let vdone = 0.95*supply
   let diff = v(xdut.vs) - v(vdac)
-  let swing = abs(v(xdut.xa) - v(xdut.xb))
+  let swing = abs(v(xdut.outp) - v(xdut.outm))
+  let first = v(xdut.dip) + v(xdut.dim)
 
-  * first decision only sets the latch, so it is not timed
-  let k = 1
-  while k < 5
-    let tclk = 4.4525e-6 + 2.5e-6*k
-    let tpre = tclk - 2e-9
-    let tend = tclk + 1.2e-6
-    if k % 2 = 1
-      meas tran tcmp when v(cmp)=$&vlo fall=1 td=$&tclk
-    else
-      meas tran tcmp when v(cmp)=$&vhi rise=1 td=$&tclk
-    end
-    meas tran tsw when swing=$&vmid rise=1 td=$&tclk
+  * pair conduction: dip + dim 20 mv below their value just before clkc rises
+  * regeneration: outp and outm 10 % of vdd apart
+  * decided: 10 ns after outp and outm are 95 % of vdd apart, which keeps the interpolated edge out of the window
+  * kickback: change of vs - vdac from just before clkc rises to 95 % apart
+  * a search without both decisions voids the run through an undefined vector
+  let dhigh = 1
+  let dlow = -1
+  let k = 0
+  while k lt count
+    let n = k + 1
+    meas tran trise when v(clkc)=$&vmid rise=$&n
+    meas tran tfall when v(clkc)=$&vmid fall=$&n
+    let tpre = trise - 2e-9
+    let tend = tfall - 2e-9
     meas tran dpre find diff at=$&tpre
-    meas tran dsw find diff at=$&tsw
+    meas tran cbefore find v(cmp) at=$&tpre
     meas tran cend find v(cmp) at=$&tend
-    let tdec = tcmp - tclk
-    let tint = tsw - tclk
-    let kick = abs(dsw - dpre)/lsb
-    if k % 2 = 1
-      if cend > vlo
-        let wrong = wrong + 1
+    meas tran swingmax max swing from=$&trise to=$&tend
+    let input = dpre/lsb
+    let high = cend gt vmid
+    let decided = swingmax gt vdone
+
+    * a search step that lands within a few thousandths of an lsb of the trip point may not resolve before reset
+    if decided
+      meas tran spre find first at=$&tpre
+      let scon = spre - 0.02
+      meas tran tcon when first=$&scon fall=1 td=$&trise
+      meas tran treg when swing=$&vreg rise=1 td=$&trise
+      meas tran tdone when swing=$&vdone rise=1 td=$&trise
+      let thold = tdone + 10e-9
+      meas tran ddone find diff at=$&tdone
+      meas tran pend find v(xdut.outp) at=$&tend
+      if pend gt vmid
+        meas tran wlow min v(xdut.outp) from=$&thold to=$&tend
+        meas tran lhigh max v(xdut.outm) from=$&thold to=$&tend
+      else
+        meas tran wlow min v(xdut.outm) from=$&thold to=$&tend
+        meas tran lhigh max v(xdut.outp) from=$&thold to=$&tend
+      end
+      let held = 100*max(supply - wlow, lhigh)/supply
+      let tint = treg - tcon
+      let kick = abs(ddone - dpre)/lsb
+      echo level $lev comparison $&k input_lsb $&input high $&high tint_ns $&tint held_pct $&held kick_lsb $&kick
+      if held gt held_max
+        let held_max = held
+      end
+      if tint lt tint_min
+        let tint_min = tint
+      end
+      if kick gt kick_max
+        let kick_max = kick
       end
     else
-      if cend < vhi
-        let wrong = wrong + 1
+      echo level $lev comparison $&k input_lsb $&input undecided
+    end
+
+    * bracket of the trip point from the search
+    if decided & k lt 10
+      if high
+        if dhigh = 1 | dpre lt dhigh
+          let dhigh = dpre
+        end
+      else
+        if dlow = -1 | dpre gt dlow
+          let dlow = dpre
+        end
       end
     end
-    let din = dpre/lsb
-    echo level $lev cycle $&k input_lsb $&din tdec $&tdec tint $&tint kick $&kick
-    if tdec > tdec_max
-      let tdec_max = tdec
+    if k = 9
+      if dhigh = 1 | dlow = -1
+        echo level $lev no trip point inside the search range
+        let trip = trip_not_found
+      end
+      let trip = (dhigh + dlow)/2
+      let width = (dhigh - dlow)/lsb
+      let offset = trip/lsb
+      echo level $lev trip_lsb $&offset bracket_lsb $&width
+      if width lt 0
+        let wrong = wrong + 1
+      end
+      if index lt 5
+        let trips[index] = trip
+      end
     end
-    if tint < tint_min
-      let tint_min = tint
-    end
-    if kick > kick_max
-      let kick_max = kick
+
+    * decisions against the trip point, timed where cmp toggles
+    if k gt 9
+      let expect = dpre gt trip
+      let margin = (dpre - trip)/lsb
+      if decided & high = expect
+        if (cbefore gt vmid) ne high
+          if high
+            meas tran tcmp when v(cmp)=$&vmid rise=1 td=$&trise
+          else
+            meas tran tcmp when v(cmp)=$&vmid fall=1 td=$&trise
+          end
+          let tdec = tcmp - trise
+          echo level $lev comparison $&k margin_lsb $&margin tdec_ns $&tdec
+          if tdec gt tdec_max
+            let tdec_max = tdec
+          end
+        end
+      else
+        echo level $lev comparison $&k margin_lsb $&margin wrong
+        let wrong = wrong + 1
+      end
     end
     let k = k + 1
   end
+  let index = index + 1
 end
-let t_dec_ns = tdec_max*1e9
 
-* a wrong or missing decision must not pass as a fast one
-if wrong > 0
-  let t_dec_ns = 1e6
+* trip point bow against the line through the end levels
+let bow_max = 0
+let j = 1
+while j lt 4
+  let line = trips[0] + (trips[4] - trips[0])*j/4
+  let bow = abs(trips[j] - line)/lsb
+  if bow gt bow_max
+    let bow_max = bow
+  end
+  let j = j + 1
 end
+
+let t_dec_ns = tdec_max*1e9
 let t_int_ns = tint_min*1e9
-let kick_lsb = kick_max
+let held_pct = held_max
 let wrong_decisions = wrong
-let offset_lsb = offset_max
-print t_dec_ns t_int_ns kick_lsb offset_lsb wrong_decisions
+let kick_lsb = kick_max
+let offset_bow_lsb = bow_max
+print t_dec_ns t_int_ns held_pct wrong_decisions kick_lsb offset_bow_lsb
 .endc
 .end

@@ -67,35 +67,38 @@ cwvs vs vss 30f
 cwt1 top1 vss 20f
 cwt2 top2 vss 20f
 
-* strongarm
-* the wide lvt pair still carries about 0.5 ua with its gates at 0.4 v at ss_cold, and the small tail current stretches integration past 50 ns at ff_hot
-xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp p vs tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
-xinm q vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
-xlna xa xb p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnb xb xa q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpa xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpb xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrq q clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xra xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrb xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the tail is precharged so the reset state, and with it the gate charge on vs, does not depend on how long the reset lasted
-xrt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* double-tail comparator
+* the first stage conducts through its reset devices while clk is low, so its tail already sits at the operating point when clk rises and integration starts without a dead time
+* lvt current per width at 0.4 v and ss_cold is highest for l of 1 um to 2 um, so the pair is made wide at l = 1 rather than short
+xinp dip vs tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
+xinm dim vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrm dim clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 32 ff a side sets the integration time with the tail current
+xcip dip vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcim dim vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* tail bias, on only while clk is high
-xbref nb vss clk clk sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbdio nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboff nb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail bias, about 0.7 ua here and 0.5 ua in the tail at tt
+xbref bias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* output buffers, so the latch's own edges do not kick xa and xb
-xoa xa xai vdd vss core_inv
-xob xb xbi vdd vss core_inv
-xoa2 xai xab vdd vss core_inv
-xob2 xbi xbb vdd vss core_inv
+* latch, outputs held low by dip and dim during reset
+* the pull-up is strong against the narrow input devices, so the latch releases early in the fall of dip and dim (near 1.4 v at tt) and the pair is still saturated at vs = 1.4 v
+xlt top clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpp outp outm top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpm outm outp top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnp outp outm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlnm outm outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhp outp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhm outm dim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* one inverter a side keeps the latch's edges off outp and outm
+xop outp setb vdd vss core_inv
+xom outm resetb vdd vss core_inv
 
 * sr latch
-xsa xab cmpb cmp vdd vss core_nand
-xsb xbb cmp cmpb vdd vss core_nand
+xsa setb cmpb cmp vdd vss core_nand
+xsb resetb cmp cmpb vdd vss core_nand
 
 .ends core
