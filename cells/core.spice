@@ -21,8 +21,9 @@ xp b onb a vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=2 ad={wp*0.145} as={
 xsw vin vs on onb vdd vss core_tgate wn=10 wp=20 lp=0.5
 .ends core_sample
 
+* the nmos is narrowed because its channel charge, lost to vin at sampling, bends the held value at ff_hot
 .subckt core_half top vs on onb vdd vss
-xsw top vs on onb vdd vss core_tgate wn=10 wp=10
+xsw top vs on onb vdd vss core_tgate wn=7.5 wp=10
 .ends core_half
 
 .subckt core vin vdac ph0 ph1 ph2 clkc cmp vdd vss
