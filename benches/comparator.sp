@@ -74,7 +74,7 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
   * pair conduction: dip + dim 20 mv below their value just before clkc rises
   * regeneration: outp and outm 10 % of vdd apart
   * decided: 10 ns after outp and outm are 95 % of vdd apart, which keeps the interpolated edge out of the window
-  * kickback: change of vs - vdac from just before clkc rises to 95 % apart
+  * kickback: change of vs - vdac from just before clkc rises to the start of regeneration, or change of vs left 50 ns after reset, whichever is larger
   * a search without both decisions voids the run through an undefined vector
   let dhigh = 1
   let dlow = -1
@@ -93,7 +93,7 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
     let high = cend gt vmid
     let decided = swingmax gt vdone
 
-    * a search step that lands within a few thousandths of an lsb of the trip point may not resolve before reset
+    * a comparison still unresolved at reset counts against held
     if decided
       meas tran spre find first at=$&tpre
       let scon = spre - 0.02
@@ -101,7 +101,10 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
       meas tran treg when swing=$&vreg rise=1 td=$&trise
       meas tran tdone when swing=$&vdone rise=1 td=$&trise
       let thold = tdone + 10e-9
-      meas tran ddone find diff at=$&tdone
+      meas tran dreg find diff at=$&treg
+      let tleft = tfall + 50e-9
+      meas tran vspre find v(xdut.vs) at=$&tpre
+      meas tran vsleft find v(xdut.vs) at=$&tleft
       meas tran pend find v(xdut.outp) at=$&tend
       if pend gt vmid
         meas tran wlow min v(xdut.outp) from=$&thold to=$&tend
@@ -112,7 +115,7 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
       end
       let held = 100*max(supply - wlow, lhigh)/supply
       let tint = treg - tcon
-      let kick = abs(ddone - dpre)/lsb
+      let kick = max(abs(dreg - dpre), abs(vsleft - vspre))/lsb
       echo level $lev comparison $&k input_lsb $&input high $&high tint_ns $&tint held_pct $&held kick_lsb $&kick
       if held gt held_max
         let held_max = held
@@ -124,7 +127,13 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
         let kick_max = kick
       end
     else
-      echo level $lev comparison $&k input_lsb $&input undecided
+      meas tran pend find v(xdut.outp) at=$&tend
+      meas tran mend find v(xdut.outm) at=$&tend
+      let held = 100*max(supply - max(pend, mend), min(pend, mend))/supply
+      echo level $lev comparison $&k input_lsb $&input undecided held_pct $&held
+      if held gt held_max
+        let held_max = held
+      end
     end
 
     * bracket of the trip point from the search

@@ -19,15 +19,10 @@ rbridgen bridgen inn 1k
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
 .save v(valid) v(xdut.bias_ok)
-.options klu bypass=1
+.options klu
 .tran 5n 49u 0 100n
 
 * the first frame is published at 47.75 us
 .meas tran valid_v max v(valid) from=40u to=49u
 .meas tran bias_ok_v max v(xdut.bias_ok) from=10u to=49u
-
-* with XSPICE devices present ngspice drops trtol from 7 to 1
-.control
-set xtrtol=7
-.endc
 .end

@@ -19,7 +19,7 @@ rbridgen bridgen inn 1k
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
 .save v(valid) i(vdd) i(vcm) i(vrefp) i(vrefn)
-.options klu bypass=1
+.options klu
 .tran 5n 88.5u 0 100n
 
 * second frame, from one publish to the next; ibias is drawn from vdd
@@ -30,9 +30,4 @@ rbridgen bridgen inn 1k
 .meas tran vdd_uw param='-vdd*supply_a*1e6'
 .meas tran refs_uw param='(abs(1.4*vrefp_a)+abs(0.4*vrefn_a)+abs(0.9*vcm_a))*1e6'
 .meas tran analog_uw param='vdd_uw+refs_uw'
-
-* with XSPICE devices present ngspice drops trtol from 7 to 1
-.control
-set xtrtol=7
-.endc
 .end

@@ -84,9 +84,19 @@ xcim dim vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xbref bias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* latch, outputs held low by dip and dim during reset
-* the pull-up is strong against the narrow input devices, so the latch releases early in the fall of dip and dim (near 1.4 v at tt) and the pair is still saturated at vs = 1.4 v
-xlt top clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch strobe after the integration window
+* a latch released gradually by the fall of dip and dim passes through a weakly regenerative state that small inputs stall for microseconds, so its tail is switched on by a sharp edge instead
+* a copy of the tail current discharges about 80 ff, so the window tracks the integration over corners
+xdr dly clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn dly bias dmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xds dmid clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xdi dly strobe vdd vss core_inv
+xdb strobe strobeb vdd vss core_inv
+
+* latch, outputs held low by dip and dim until its tail turns on at the strobe
+* the pull-up is strong against the narrow hold devices, so the latch regenerates to the rails with dip and dim still high
+xlt top strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpp outp outm top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpm outm outp top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnp outp outm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

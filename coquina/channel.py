@@ -22,10 +22,7 @@ FRAME = 40e-6
 READ_DELAY = 0.75e-6
 STEP_TIME = 100e-9
 FULL_SCALE = {0: 0.5, 1: 0.0625}
-# bypass skips devices whose terminals did not move, which is most of the string's switches
-OPTIONS = ".options klu bypass=1 acct"
-# with XSPICE devices present ngspice drops trtol from 7 to 1, which tripled the time points of a conversion
-CONTROL = (".control", "set xtrtol=7", ".endc")
+OPTIONS = ".options klu acct"
 
 # strike: double exponential of 20.74 fC, 5 ps rise and 100 ps fall
 STRIKE_CHARGE = 20.74e-15
@@ -136,7 +133,7 @@ def deck(run, header, netlist):
     text += [f".include \"{ROOT / level}\"" for level in LEVELS]
     text += bench(run) + measures(run)
     # the step limit is left to the truncation error; a 5 ns limit took four times the cpu
-    text += [OPTIONS, f".tran 5n {stop:.9g} 0 100n", *CONTROL, ".end"]
+    text += [OPTIONS, f".tran 5n {stop:.9g} 0 100n", ".end"]
     return "\n".join(text) + "\n"
 
 

@@ -31,6 +31,13 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The sampling switch leaked 105 pA at ff_hot. | NMOS drain junction leakage and PMOS subthreshold current near 1.4 V compete. | A narrow NMOS and a 0.5 um PMOS. |
 | Whole-channel codes were off by up to 7 LSB at tt on the fine sweep. | The comparator's pair draws up to 11 mV of gate charge from both inputs while it evaluates. vdac recovers through the string while vs cannot, so a slow decision sees up to 10 LSB of false input. | The logic opens every column gate while a comparison is requested, so vdac holds on its 16 pF as vs does and the gate charge moves both inputs alike. The gates' own charge then shifts vdac by about -1.2 to -1.9 mV, mostly as a gain error. |
 | With the column gates blanked, a comparison with 10 LSB of input still ended in the wrong state. | The SR latch's NAND gates loaded xa and xb directly, and their switching edge coupled back into the StrongARM outputs and drove its regeneration the wrong way. | Two inverters between each StrongARM output and the latch. |
+| The StrongARM did not hold its decision: the losing output stalled near the tail node (about 0.6 V), the winning one fell 110 to 120 ns later, and decisions with 154 mV to 299 mV of input were lost or read the wrong way in whole-channel runs. | Its clocked 1 uA tail limits the current through the latch too, so the latch never regenerates to the rails. A current-limited tail cannot both integrate for 50 ns and hold its outputs. | A double-tail comparator: a first stage integrates on its own drains (dip, dim), and a latch with its own clocked pfet tail regenerates rail to rail and holds until reset. The rows above on the StrongARM's tail and its two output inverters describe the replaced first cut. |
+| The first double-tail try left 35 to 100 ns after clk before its pair conducted. | A clocked tail switch let the floating tail rise about 0.4 V during reset. | No tail switch: the pair conducts through its reset pfets while clk is low, so integration starts as clk rises. |
+| Integration at vs = 0.4 V at ss_cold took three to five times as long as at ff_hot. | The lvt pair's own subthreshold current, not the tail, sets the current there. | A weaker tail (about 0.5 uA at tt), close to the pair's own current at that corner. |
+| Integration at vs = 1.4 V took two to three times as long as at 0.9 V. | With a weak latch pull-up, dip and dim fell below the tail voltage, so the pair went into triode and dragged its large tail node. | A strong latch pull-up against narrow reset devices of the latch, so the latch releases while dip and dim are still near 1.4 V. |
+| Comparator decisions at 0.25 LSB came out wrong in the comparator bench, and the hold bench's pedestal bow read 0.49 to 0.67 LSB. | ngspice's default tolerance (reltol = 1e-3) lets a node held on 16 pF move by a fraction of a millivolt between solutions, about as much as the effect measured. | The comparator bench runs at reltol = 1e-6 with a 5 ns step, and the hold bench at reltol = 1e-4, where 1e-4 and 1e-5 agreed within 0.03 mV. |
+| The comparator bench's trip search missed the trip point at 1.3625 V and 1.4 V at ff_hot. | The column gate's turn-off moves vdac by 5 to 6 LSB at the ends of the range, outside a ±4 LSB search. | A ±16 LSB search over ten comparisons. |
+| The held value bowed by 0.32 LSB after endpoint correction at ff_hot (hold bench). | The half switches' charge lost to vin at sampling and the Ø0 charge left on vs bend opposite ways between 0.9 V and 1.13 V. | The half switches' nmos narrowed from 10 um to 7.5 um: 0.25 LSB, still over the share of 0.2; open. |
 
 ## Whole-channel simulation
 
