@@ -12,12 +12,13 @@ rrefp refp vrefp 10
 vrefn refn 0 0.4
 rrefn refn vrefn 10
 
-* clock edges at 0.5 us and 5.5 us, each with 1 ns of bridge delay and a 5 ns ramp
+* rising edges at 0.5 us, 3 us and 5.5 us, falling edges 1.25 us after each, all with 1 ns of bridge delay and a 5 ns ramp
 * code 512 (row 16), then 768 (row 24), back to 512 at 3 us, then 256 (row 8)
+* column 0 goes low at each falling edge, so the column gates open as in a comparison
 vrow16 drive16 0 pwl(0 {vdd} 0.501u {vdd} 0.506u 0 3.001u 0 3.006u {vdd} 5.501u {vdd} 5.506u 0)
 vrow24 drive24 0 pwl(0 0 0.501u 0 0.506u {vdd} 3.001u {vdd} 3.006u 0)
 vrow8 drive8 0 pwl(0 0 5.501u 0 5.506u {vdd})
-vcol0 drive0 0 {vdd}
+vcol0 drive0 0 pwl(0 {vdd} 1.751u {vdd} 1.756u 0 3.001u 0 3.006u {vdd} 4.251u {vdd} 4.256u 0 5.501u 0 5.506u {vdd} 6.751u {vdd} 6.756u 0)
 rrow16 drive16 row16 100
 rrow24 drive24 row24 100
 rrow8 drive8 row8 100
@@ -95,9 +96,12 @@ xcore vin vdac 0 0 0 0 cmp vdd 0 core
 .control
 save vdac vrefp vrefn xdac.tap768 xdac.tap256
 tran 2n 8u
-meas tran up_v find v(vdac) at=1.7u
+
+* judged as column 0 starts to fall, an inverter delay before its gate opens.
+* the time step spans the gate's own edge, so a later instant would count part of its charge as settling.
+meas tran up_v find v(vdac) at=1.751u
 meas tran up_final_v find v(xdac.tap768) at=3u
-meas tran down_v find v(vdac) at=6.7u
+meas tran down_v find v(vdac) at=6.751u
 meas tran down_final_v find v(xdac.tap256) at=8u
 meas tran vrefp_v find v(vrefp) at=8u
 meas tran vrefn_v find v(vrefn) at=8u

@@ -13,14 +13,15 @@ UNIT_W = 24
 UNIT_L = 0.5
 
 # tap switch widths (nmos, pmos) by row
-# keep them near 1.4 kohm of path at ss_cold and no wider, because every column line
-# hangs its switch junctions on the selected row and slows vdac
+# one polarity a row, because at ss_cold a wide lvt nfet still passes 0.87 V and a wide lvt pfet
+# passes 0.87 V. Rows 12 to 19 are wide to keep the path under 2 kohm where the column gate is weakest.
 ROW_SWITCHES = (
     (range(0, 6), 2, 0),
     (range(6, 10), 3, 0),
     (range(10, 12), 4, 0),
-    (range(12, 18), 4, 20),
-    (range(18, 20), 0, 20),
+    (range(12, 15), 12, 0),
+    (range(15, 18), 0, 40),
+    (range(18, 20), 0, 30),
     (range(20, 22), 0, 16),
     (range(22, 26), 0, 12),
     (range(26, 32), 0, 8),
@@ -28,11 +29,15 @@ ROW_SWITCHES = (
 NMOS_L = 0.15
 PMOS_L = 0.35
 
-COLUMN_W = 40
+# column gate widths (nmos, pmos)
+# the column gate opens for every comparison and its channel charge lands on vdac, so it is kept narrow
+COLUMN_NMOS_W = 12
+COLUMN_PMOS_W = 20
 
-# 16 pF on vdac as 1 pF mim units
+# mim units of 22.2 um give 1 pF as on vs. They are trimmed to 22.0 um so that vdac, with the
+# column gate junctions and the comparator gate, carries the 16.15 pF of vs at tt.
 CAP_UNITS = 16
-CAP_SIDE = 22.2
+CAP_SIDE = 22.0
 
 INVERTER_NMOS_W = 2
 INVERTER_PMOS_W = 4
@@ -128,8 +133,8 @@ def column_lines():
         lines += [
             f"xcolb{column} col{column} colb{column} vdd vss dac_inv",
             f"xcolt{column} colb{column} colt{column} vdd vss dac_inv",
-            nmos(f"cn{column}", "vdac", f"colt{column}", f"line{column}", COLUMN_W, NMOS_L),
-            pmos(f"cp{column}", "vdac", f"colb{column}", f"line{column}", COLUMN_W, PMOS_L),
+            nmos(f"cn{column}", "vdac", f"colt{column}", f"line{column}", COLUMN_NMOS_W, NMOS_L),
+            pmos(f"cp{column}", "vdac", f"colb{column}", f"line{column}", COLUMN_PMOS_W, PMOS_L),
         ]
     return lines
 
@@ -145,7 +150,7 @@ def netlist():
         f".subckt dac vrefp vrefn {rows} {columns} vdac vdd vss",
         "",
         f"* res_high_po w={UNIT_W} l={UNIT_L} is 24.4 ohm at tt, 14.3 of it head, so 25.0 kohm for the string",
-        "* lvt tap switches: nfet below 0.78 V, pfet above 0.96 V, transmission gates between",
+        "* lvt tap switches: nfet up to 0.87 V, pfet above",
     ]
     for row in range(ROWS):
         lines += [""] + row_lines(row)
