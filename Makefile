@@ -1,11 +1,12 @@
 # coquina build, tests and sign-off
 
 PYTHON      ?= python3
+PYTHON_EXE  ?= python3
 NGSPICE_SRC ?= $(abspath $(dir $(shell readlink -f $(shell command -v ngspice)))/../share/ngspice/scripts/src)
 COSIM       := build/cosim
 RTL         := rtl/sar_cosim.sv rtl/sar.sv
 
-.PHONY: all cosim convert test signoff clean
+.PHONY: all cosim convert test signoff layout layout_plot clean
 
 all: cosim
 
@@ -32,6 +33,13 @@ test: cosim
 
 signoff: cosim
 	signoff run signoff/coquina.toml
+
+# klayout.db and klayout.lay come with the python in PYTHON_EXE
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds
+
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

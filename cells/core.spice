@@ -63,11 +63,6 @@ xc2f top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc2g top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc2h top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* estimated wire loads
-cwvs vs vss 30f
-cwt1 top1 vss 20f
-cwt2 top2 vss 20f
-
 * double-tail comparator
 * the first stage conducts through its reset devices while clk is low, so its tail already sits at the operating point when clk rises and integration starts without a dead time
 * lvt current per width at 0.4 v and ss_cold is highest for l of 1 um to 2 um, so the pair is made wide at l = 1 rather than short

@@ -1,0 +1,396 @@
+import os
+import sys
+
+import klayout.db as db
+
+# sizes from cells/core.spice
+INV_N, INV_P = 0.42, 0.84
+BUF_N, BUF_P = 0.84, 1.68
+NAND_W = 0.84
+SAMPLE_N, SAMPLE_P, SAMPLE_LP = 10.0, 20.0, 0.5
+HALF_N, HALF_P, HALF_LP = 7.5, 10.0, 0.35
+PAIR_W, PAIR_L, PAIR_NF = 60.0, 1.0, 6
+TAIL_W, TAIL_L = 2.0, 1.0
+RESET_W = 0.42
+BREF_W, BREF_L = 0.42, 16.0
+BDIO_W, BDIO_L = 3.0, 1.0
+LATCH_TAIL_W = 2.0
+LATCH_P_W, LATCH_N_W = 1.0, 0.42
+HOLD_W = 0.42
+UNIT_SIDE = 22.2
+INTEGRATOR_SIDE = 4.0
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+
+BUFFERS = [("ph0", "ph0b", "ph0n"), ("ph1", "ph1b", "ph1n"), ("ph2", "ph2b", "ph2n"), ("clkc", "clkb", "clk")]
+
+SD = 0.29
+GATE_REACH = 0.45
+STRAP_GAP = 0.35
+STRAP_H = 0.33
+DEVICE_GAP = 0.3
+TAP_Y = (-1.65, -1.24)
+TRACK_W = 0.4
+TRACK_PITCH = 0.8
+STUB_W = 0.28
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer_index[layer]).insert(
+        db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(layer, x, y, side):
+    rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def cuts(low, high, size, space, margin):
+    room = high - low - 2 * margin
+    count = max(1, int((room + space) / (size + space) + 1e-9))
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) / 2 + size / 2
+    return [round((start + k * (size + space)) / 0.005) * 0.005 for k in range(count)]
+
+
+# stubs and tracks
+stubs = []
+drops = []
+
+
+def stub(net, x, y):
+    stubs.append((net, x, y))
+
+
+def gate_contact(x, y):
+    square("licon", x, y, 0.17)
+    rect("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect("li", x - 0.165, y - 0.095, x + 0.165, y + 0.095)
+    square("mcon", x, y, 0.17)
+    rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    square("via1", x, y, 0.15)
+
+
+def mos(x0, width, length, columns, gates, far=()):
+    fingers = len(gates)
+    finger_w = width / fingers
+    x_end = x0 + (fingers + 1) * SD + fingers * length
+    rect("diff", x0, 0, x_end, finger_w)
+
+    for k, net in enumerate(columns):
+        x = x0 + SD / 2 + k * (SD + length)
+        licons = cuts(0, finger_w, 0.17, 0.17, 0.06)
+        for y in licons:
+            square("licon", x, y, 0.17)
+        rect("li", x - 0.085, licons[0] - 0.165, x + 0.085, licons[-1] + 0.165)
+        for y in cuts(licons[0] - 0.085, licons[-1] + 0.085, 0.17, 0.19, 0):
+            square("mcon", x, y, 0.17)
+        rect("met1", x - 0.13, 0, x + 0.13, finger_w)
+        y_via = finger_w - 0.16
+        square("via1", x, y_via, 0.15)
+        stub(net, x, y_via)
+
+    # gates reach a near strap, or a far one for the second device of a pair
+    near_y = finger_w + STRAP_GAP
+    far_y = -STRAP_GAP - STRAP_H
+    x_near = x_end + GATE_REACH
+    x_far = x0 - GATE_REACH
+    for k, net in enumerate(gates):
+        x = x0 + SD + k * (SD + length)
+        if k in far:
+            rect("poly", x, far_y, x + length, finger_w + 0.13)
+            rect("poly", x, far_y, x_far, far_y + STRAP_H)
+        else:
+            rect("poly", x, -0.13, x + length, near_y + STRAP_H)
+            rect("poly", x, near_y, x_near, near_y + STRAP_H)
+    near_nets = {net for k, net in enumerate(gates) if k not in far}
+    far_nets = {net for k, net in enumerate(gates) if k in far}
+    for net in near_nets:
+        gate_contact(x_near, near_y + STRAP_H / 2)
+        stub(net, x_near, near_y + STRAP_H / 2)
+    for net in far_nets:
+        gate_contact(x_far, far_y + STRAP_H / 2)
+        stub(net, x_far, far_y + STRAP_H / 2)
+
+    left = x_far - 0.16 if far else x0
+    return left, x_near + 0.16
+
+
+class Row:
+    def __init__(self, x):
+        self.x = x
+        self.lvt = []
+        self.height = 0
+
+    def add(self, width, length, drain, gate, source, lvt=False, fingers=1):
+        if fingers == 1:
+            columns, gates = [source, drain], [gate]
+        else:
+            columns = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+            gates = [gate] * fingers
+        self.place(width, length, columns, gates, lvt=lvt)
+
+    def place(self, width, length, columns, gates, far=(), lvt=False):
+        x0 = self.x + (GATE_REACH + 0.16 if far else 0)
+        left, right = mos(x0, width, length, columns, gates, far)
+        self.height = max(self.height, width / len(gates))
+        if lvt:
+            self.lvt.append((left, right, width / len(gates)))
+        self.x = right + DEVICE_GAP
+
+
+def tap_strip(x1, x2, net, implant):
+    y1, y2 = TAP_Y
+    rect("tap", x1, y1, x2, y2)
+    rect(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    xs = cuts(x1, x2, 0.17, 0.34, 0.06)
+    for x in xs:
+        square("licon", x, (y1 + y2) / 2, 0.17)
+    rect("li", x1 - 0.1, y1 + 0.085, x2 + 0.1, y2 - 0.085)
+    for x in cuts(x1, x2, 0.17, 0.33, 0.1):
+        square("mcon", x, (y1 + y2) / 2, 0.17)
+    rect("met1", x1 - 0.5, y1, x2, y2)
+    x_via = x1 - 0.3
+    square("via1", x_via, (y1 + y2) / 2, 0.15)
+    stub(net, x_via, (y1 + y2) / 2)
+
+
+def lvt_cover(row):
+    if row.lvt:
+        rect("lvtn", min(a for a, _, _ in row.lvt) - 0.2, -0.9,
+             max(b for _, b, _ in row.lvt) + 0.2, max(h for _, _, h in row.lvt) + 0.9)
+
+
+# pmos group
+p_start = 1.0
+pmos = Row(p_start)
+
+# phase buffers
+for phase, inverted, buffered in BUFFERS:
+    pmos.add(INV_P, 0.15, inverted, phase, "vdd")
+    pmos.add(BUF_P, 0.15, buffered, inverted, "vdd")
+
+# sr latch, output inverters, latch and its tail, reset and bias
+pmos.add(NAND_W, 0.15, "cmp", "setb", "vdd")
+pmos.add(NAND_W, 0.15, "cmp", "cmpb", "vdd")
+pmos.add(NAND_W, 0.15, "cmpb", "resetb", "vdd")
+pmos.add(NAND_W, 0.15, "cmpb", "cmp", "vdd")
+pmos.add(INV_P, 0.15, "setb", "outp", "vdd")
+pmos.add(INV_P, 0.15, "resetb", "outm", "vdd")
+pmos.add(LATCH_TAIL_W, 0.15, "top", "clkb", "vdd")
+pmos.add(LATCH_P_W, 0.15, "outp", "outm", "top")
+pmos.add(LATCH_P_W, 0.15, "outm", "outp", "top")
+pmos.add(RESET_W, 0.15, "dip", "clk", "vdd")
+pmos.add(RESET_W, 0.15, "dim", "clk", "vdd")
+pmos.add(BREF_W, BREF_L, "bias", "vss", "vdd")
+pmos.x += 0.5
+
+# switches
+pmos.add(SAMPLE_P, SAMPLE_LP, "vs", "ph0b", "vin", lvt=True, fingers=2)
+pmos.add(HALF_P, HALF_LP, "vs", "ph1b", "top1", lvt=True, fingers=2)
+pmos.add(HALF_P, HALF_LP, "vs", "ph2b", "top2", lvt=True, fingers=2)
+p_end = pmos.x
+
+# taps, implant and well
+tap_strip(p_start, p_end, "vdd", "nsdm")
+rect("psdm", p_start - 0.2, -0.3, p_end, pmos.height + 0.3)
+rect("nwell", p_start - 1.0, TAP_Y[0] - 0.4, p_end + 0.3, pmos.height + 1.0)
+lvt_cover(pmos)
+
+# nmos group
+n_start = p_end + 3.0
+nmos = Row(n_start)
+
+# switches
+nmos.add(SAMPLE_N, 0.15, "vs", "ph0n", "vin", lvt=True, fingers=2)
+nmos.add(HALF_N, 0.15, "vs", "ph1n", "top1", lvt=True, fingers=2)
+nmos.add(HALF_N, 0.15, "vs", "ph2n", "top2", lvt=True, fingers=2)
+
+# input pair, fingers abbaabbaabba around shared tail columns
+order = ("ABBA" * PAIR_NF)[:2 * PAIR_NF]
+columns = []
+for k in range(len(order) + 1):
+    if k % 2:
+        columns.append("tail")
+    else:
+        side = order[k] if k < len(order) else order[k - 1]
+        columns.append("dip" if side == "A" else "dim")
+gates = ["vs" if side == "A" else "vdac" for side in order]
+far = [k for k, side in enumerate(order) if side == "B"]
+nmos.place(PAIR_W * 2, PAIR_L, columns, gates, far=far, lvt=True)
+nmos.x += 0.5
+
+# tail and bias, latch, output inverters, sr latch
+nmos.add(TAIL_W, TAIL_L, "tail", "bias", "vss")
+nmos.add(BDIO_W, BDIO_L, "bias", "bias", "vss")
+nmos.add(HOLD_W, 0.15, "outp", "dip", "vss")
+nmos.add(HOLD_W, 0.15, "outm", "dim", "vss")
+nmos.add(LATCH_N_W, 0.15, "outp", "outm", "vss")
+nmos.add(LATCH_N_W, 0.15, "outm", "outp", "vss")
+nmos.add(INV_N, 0.15, "setb", "outp", "vss")
+nmos.add(INV_N, 0.15, "resetb", "outm", "vss")
+nmos.add(NAND_W, 0.15, "cmp", "setb", "set_mid")
+nmos.add(NAND_W, 0.15, "set_mid", "cmpb", "vss")
+nmos.add(NAND_W, 0.15, "cmpb", "resetb", "reset_mid")
+nmos.add(NAND_W, 0.15, "reset_mid", "cmp", "vss")
+
+# phase buffers
+for phase, inverted, buffered in BUFFERS:
+    nmos.add(INV_N, 0.15, inverted, phase, "vss")
+    nmos.add(BUF_N, 0.15, buffered, inverted, "vss")
+n_end = nmos.x
+
+# taps and implant
+tap_strip(n_start, n_end, "vss", "psdm")
+rect("nsdm", n_start - 0.2, -0.3, n_end, nmos.height + 0.3)
+lvt_cover(nmos)
+
+# channel tracks, ports first
+row_top = max(pmos.height, nmos.height) + STRAP_GAP + STRAP_H + 1.5
+net_order = sorted({net for net, _, _ in stubs} | {"top1", "top2"})
+ports = ["vin", "vdac", "ph0", "ph1", "ph2", "clkc", "cmp", "vdd", "vss"]
+net_order = ports + [net for net in net_order if net not in ports]
+track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(net_order)}
+channel_top = row_top + len(net_order) * TRACK_PITCH
+
+# cap array, c1 and c2 on a checkerboard inside a ring of dummies
+GAP = 3.0
+PITCH = UNIT_SIDE + GAP
+LINE_W = 0.6
+STRAP_W = 1.0
+REACH = 4.0
+array_x = 10.0
+array_y = channel_top + 6.0
+array_top = array_y + 6 * PITCH - GAP
+
+# bottom plates, one band per column joined along the top, so no met3 lies under the lines
+for column in range(6):
+    x = array_x + column * PITCH
+    left = x - (5.0 if column == 0 else 0.5)
+    right = x + UNIT_SIDE + (16.0 if column == 5 else 0.5)
+    rect("met3", left, array_y - 3.0, right, array_top + 3.0)
+rect("met3", array_x - 5.0, array_top + 1.8, array_x + 6 * PITCH - GAP + 16.0, array_top + 3.0)
+
+
+def contacts(x1, y1, x2, y2):
+    rect("met4", x1, y1, x2, y2)
+    if x2 - x1 > y2 - y1:
+        for x in cuts(x1, x2, 0.2, 1.8, 0.3):
+            square("via3", x, (y1 + y2) / 2, 0.2)
+    else:
+        for y in cuts(y1, y2, 0.2, 1.8, 0.3):
+            square("via3", (x1 + x2) / 2, y, 0.2)
+
+
+def gap_x(gap):
+    return array_x + (gap + 1) * PITCH - GAP / 2
+
+
+def unit_net(column, row):
+    return "top1" if (column + row) % 2 == 0 else "top2"
+
+
+def tie(x1, y1, x2, y2):
+    rect("met4", x1, y1, x2, y2)
+    for vx in cuts(x1, x2, 0.2, 0.8, 0.2):
+        for vy in cuts(y1, y2, 0.2, 0.8, 0.2):
+            square("via3", vx, vy, 0.2)
+
+
+# magic counts met4 over the bottom plate as wiring even where capm lies between,
+# so each unit is contacted by a short strap only, to keep that false load off top1 and top2
+for column in range(6):
+    for row in range(6):
+        x = array_x + column * PITCH
+        y = array_y + row * PITCH
+        x_mid, y_mid = x + UNIT_SIDE / 2, y + UNIT_SIDE / 2
+        rect("capm", x, y, x + UNIT_SIDE, y + UNIT_SIDE)
+        if column in (0, 5) or row in (0, 5):
+            # dummies short their plates to the bottom plate, so lvs drops them
+            if row in (0, 5):
+                contacts(x_mid - STRAP_W / 2, y, x_mid + STRAP_W / 2, y + UNIT_SIDE)
+            else:
+                contacts(x, y_mid - STRAP_W / 2, x + UNIT_SIDE, y_mid + STRAP_W / 2)
+            if row == 0:
+                tie(x, y - 1.6, x + UNIT_SIDE, y)
+            elif row == 5:
+                tie(x, y + UNIT_SIDE, x + UNIT_SIDE, y + UNIT_SIDE + 1.6)
+            elif column == 0:
+                tie(x - 1.6, y, x, y + UNIT_SIDE)
+            else:
+                tie(x + UNIT_SIDE, y, x + UNIT_SIDE + 1.6, y + UNIT_SIDE)
+            continue
+        net = unit_net(column, row)
+        left_gap = column - 1
+        if (left_gap % 2 == 0) == (net == "top1"):
+            line = gap_x(left_gap)
+            contacts(x, y_mid - STRAP_W / 2, x + REACH, y_mid + STRAP_W / 2)
+            rect("met4", line, y_mid - STRAP_W / 2, x, y_mid + STRAP_W / 2)
+        else:
+            line = gap_x(column)
+            contacts(x + UNIT_SIDE - REACH, y_mid - STRAP_W / 2, x + UNIT_SIDE, y_mid + STRAP_W / 2)
+            rect("met4", x + UNIT_SIDE, y_mid - STRAP_W / 2, line, y_mid + STRAP_W / 2)
+
+for gap in range(5):
+    net = "top1" if gap % 2 == 0 else "top2"
+    x = gap_x(gap)
+    rect("met4", x - LINE_W / 2, track_y[net] - 0.2, x + LINE_W / 2, array_y + 5 * PITCH - GAP)
+    drops.append((net, x))
+
+# integrating caps of the comparator
+for k, net in enumerate(("dip", "dim")):
+    x = array_x + 6 * PITCH - GAP + 3.0 + k * (INTEGRATOR_SIDE + 2.0)
+    y = array_y
+    rect("capm", x, y, x + INTEGRATOR_SIDE, y + INTEGRATOR_SIDE)
+    line = x + INTEGRATOR_SIDE / 2
+    contacts(line - 0.5, y, line + 0.5, y + INTEGRATOR_SIDE)
+    rect("met4", line - 0.5, track_y[net] - 0.2, line + 0.5, y)
+    drops.append((net, line))
+
+# bottom plates to vss
+x = array_x - 3.5
+tie(x, array_y, x + 1.2, array_y + 6 * PITCH - GAP)
+rect("met4", x, track_y["vss"] - 0.2, x + 1.2, array_y)
+drops.append(("vss", x + 0.6))
+
+# stubs up to the channel
+for net, x, y in stubs:
+    y_track = track_y[net]
+    rect("met2", x - STUB_W / 2, y - 0.16, x + STUB_W / 2, y_track + 0.185)
+    square("via2", x, y_track, 0.2)
+for net, x in drops:
+    square("via3", x, track_y[net], 0.2)
+for net in net_order:
+    xs = [x for name, x, _ in stubs if name == net] + [x for name, x in drops if name == net]
+    y = track_y[net]
+    rect("met3", min(xs) - 0.6, y - TRACK_W / 2, max(xs) + 0.6, y + TRACK_W / 2)
+
+# labels
+for net in net_order:
+    if net.endswith("_mid"):
+        continue
+    xs = [x for name, x, _ in stubs if name == net] + [x for name, x in drops if name == net]
+    x, y = min(xs) - 0.4, track_y[net]
+    if net in ports:
+        rect("met3_pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    top.shapes(layer_index["met3_label"]).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+os.makedirs(os.path.dirname(output), exist_ok=True)
+layout.write(output)
