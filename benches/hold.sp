@@ -37,7 +37,9 @@ xdut vin vdac ph0 ph1 ph2 clkc cmp vdd 0 core
 
 * the pedestal is a few fc on 16 pf, far below what the default reltol resolves. At ff_hot the default
 * put the held value up to 0.6 mv away from a reltol=1e-4 run, while 1e-4 and 1e-5 agreed within 0.03 mv
-.options reltol=1e-4
+* on the first comparison. Over the ten comparisons, though, 1e-4 let each firing of the comparator add
+* 10 uv to 20 uv to vs with the switches held still (tt), and 1e-5 cut that to 4 uv to 8 uv, so the bench runs at 1e-5
+.options reltol=1e-5
 
 .control
 set num_threads=1

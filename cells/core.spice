@@ -17,20 +17,27 @@ xp b onb a vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=2 ad={wp*0.145} as={
 .ends core_tgate
 
 * the nmos drain junction and the pmos subthreshold current set the leakage onto vs at ff_hot, so the nmos stays narrow and the pmos is long
+* the pmos turns its outer fingers to vs, so their p+ junction offsets the n+ one there
 .subckt core_sample vin vs on onb vdd vss
-xsw vin vs on onb vdd vss core_tgate wn=10 wp=20 lp=0.5
+xn vs on vin vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xp vin onb vs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 .ends core_sample
 
 * the nmos is narrowed because its channel charge, lost to vin at sampling, bends the held value at ff_hot
-.subckt core_half top vs on onb vdd vss
+* at ff_hot n+ to substrate leaks about 20 pa per um2 and 4.6 pa per um of edge, p+ to nwell 0.2 and 1.3,
+* so the held network lost about 220 pa. The off pmos on top is bare p+ diffusion sized to return it
+.subckt core_half top vs on onb vdd vss wd=34
 xsw top vs on onb vdd vss core_tgate wn=7.5 wp=10
+xdm top vdd top vdd sky130_fd_pr__pfet_01v8_lvt w={wd} l=0.35 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}
 .ends core_half
 
 .subckt core vin vdac ph0 ph1 ph2 clkc cmp vdd vss
 
 * phase buffers
-xb0 ph0 ph0b vdd vss core_inv
-xb0n ph0b ph0n vdd vss core_inv wn=0.84 wp=1.68
+* the long buffers slow the edges of ph0, so most of the sampling switch's channel charge drains back to vin
+* before the switch cuts off, rather than onto the isolated vs, where its level dependence bowed the held value
+xb0 ph0 ph0b vdd vss core_inv len=1
+xb0n ph0b ph0n vdd vss core_inv len=1
 xb1 ph1 ph1b vdd vss core_inv
 xb1n ph1b ph1n vdd vss core_inv wn=0.84 wp=1.68
 xb2 ph2 ph2b vdd vss core_inv
