@@ -105,6 +105,9 @@ xlnp outp outm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xlnm outm outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhp outp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhm outm dim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 100 ff a side slows regeneration to a few ns, so transient steps follow it instead of jumping to either state
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcom outm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * one inverter a side keeps the latch's edges off outp and outm
 xop outp setb vdd vss core_inv
