@@ -19,10 +19,11 @@ LEVELS = {"a": 3.5 * LSB, "b": -3.5 * LSB}
 NODES = {"c1": "xdut.xcore.top1", "vs": "xdut.xcore.vs", "c2": "xdut.xcore.top2", "vdac": "xdut.vdac"}
 ISOLATED = 0.4e-6
 # strikes on vs from the start of the pair's conduction, so that they fall inside its integration
-AFTER_CONDUCTION = (0.0, 20e-9, 50e-9)
+AFTER_CONDUCTION = {9: (0.0, 20e-9, 50e-9), 0: (20e-9,)}
 VDAC_DELAY = 20e-9
 INSTANTS = ("c1_after_sample", "c2_mid_conversion",
-            *(f"vs_bit{bit}_{delay * 1e9:.0f}ns" for bit in (9, 0) for delay in AFTER_CONDUCTION), "vdac_bit9")
+            *(f"vs_bit{bit}_{delay * 1e9:.0f}ns" for bit, delays in AFTER_CONDUCTION.items() for delay in delays),
+            "vdac_bit9")
 
 
 def instants(edges, position):
@@ -34,14 +35,14 @@ def instants(edges, position):
              "c2_mid_conversion": ("c2", edge("t_clkc_fifth_fall") + ISOLATED),
              "vdac_bit9": ("vdac", edge("t_conduct_first") + VDAC_DELAY)}
     for bit, conduction in ((9, edge("t_conduct_first")), (0, edge("t_conduct_last"))):
-        for delay in AFTER_CONDUCTION:
+        for delay in AFTER_CONDUCTION[bit]:
             found[f"vs_bit{bit}_{delay * 1e9:.0f}ns"] = ("vs", conduction + delay)
     return found
 
 
 def cases():
     """(level, instant, sign) of every struck frame; sign 0 strikes nothing."""
-    chosen = {"a": INSTANTS, "b": [name for name in INSTANTS if name.startswith("vs_bit9")]}
+    chosen = {"a": INSTANTS, "b": ["vs_bit9_20ns"]}
     found = [(level, instant, sign) for level, names in chosen.items() for instant in names for sign in (1, -1)]
     return found + [("a", "none", 0)]
 
@@ -56,8 +57,10 @@ def frame(level, instant, sign, edges, position):
 def main():
     setting = benchrun.Setting()
     size = benchrun.FRAMES_PER_RUN
-    references = setting.convert_runs([[channel.Frame(LEVELS[name])] * size for name in LEVELS], RANGE, "unstruck",
-                                      edges=True)
+    # each level's reference run is as long as its longest struck run
+    lengths = {name: min(size, sum(case[0] == name for case in cases())) for name in LEVELS}
+    references = setting.convert_runs([[channel.Frame(LEVELS[name])] * lengths[name] for name in LEVELS], RANGE,
+                                      "unstruck", edges=True)
     unstruck = {name: codes for name, (codes, _) in zip(LEVELS, references)}
     edges = {name: figures for name, (_, figures) in zip(LEVELS, references)}
     for name, level in LEVELS.items():

@@ -37,7 +37,12 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | Integration at vs = 1.4 V took two to three times as long as at 0.9 V. | With a weak latch pull-up, dip and dim fell below the tail voltage, so the pair went into triode and dragged its large tail node. | A strong latch pull-up against narrow reset devices of the latch, so the latch releases while dip and dim are still near 1.4 V. |
 | Comparator decisions at 0.25 LSB came out wrong in the comparator bench, and the hold bench's pedestal bow read 0.49 to 0.67 LSB. | ngspice's default tolerance (reltol = 1e-3) lets a node held on 16 pF move by a fraction of a millivolt between solutions, about as much as the effect measured. | The comparator bench runs at reltol = 1e-6 with a 5 ns step, and the hold bench at reltol = 1e-4, where 1e-4 and 1e-5 agreed within 0.03 mV. |
 | The comparator bench's trip search missed the trip point at 1.3625 V and 1.4 V at ff_hot. | The column gate's turn-off moves vdac by 5 to 6 LSB at the ends of the range, outside a ±4 LSB search. | A ±16 LSB search over ten comparisons. |
-| The held value bowed by 0.32 LSB after endpoint correction at ff_hot (hold bench). | The half switches' charge lost to vin at sampling and the Ø0 charge left on vs bend opposite ways between 0.9 V and 1.13 V. | The half switches' nmos narrowed from 10 um to 7.5 um: 0.25 LSB, still over the share of 0.2; open. |
+| The held value bowed by 0.32 LSB after endpoint correction at ff_hot (hold bench). | The half switches' charge lost to vin at sampling and the Ø0 charge left on vs bend opposite ways between 0.9 V and 1.13 V. | The half switches' nmos narrowed from 10 um to 7.5 um: 0.25 LSB, and the slower Ø0 edges below. |
+| In whole-channel runs the double-tail comparator read inputs of 3 to 13 LSB the wrong way, and stalled for a microsecond at mid-rail with 1 LSB, while its bench found no wrong decision. | Its latch was released gradually as dip and dim fell, which leaves it weakly regenerative for tens of ns; at the channel's default tolerances ngspice took steps of 20 to 40 ns there and resolved it either way. The bench ran at reltol = 1e-6 and left unresolved comparisons out of its figures. | The latch's tail is switched on by a sharp strobe, timed by a copy of the tail current on 80 fF, and 100 fF on each latch output slows its regeneration to a few ns, so the steps follow it. The bench counts an unresolved comparison against held. |
+| A strong tail switched on together with the latch strobe read a 157 LSB input the wrong way in the channel, and gave 21 LSB of kickback and 0.7 LSB of offset bow in the comparator bench. | It pulled dip and dim to ground within 2 ns of the strobe, which erased the difference that the latch was to resolve and kicked both inputs through the pair's gate capacitance. | No strong tail: the latch holds its outputs against the hold devices with its own clocked tail. |
+| The held network lost about 220 pA at ff_hot, so the held value fell 0.34 mV over nine bit cycles. | n+ junctions to the substrate leak about 100 times more a square micron than p+ junctions to the well at 125 C. | An off pfet_01v8_lvt of 34 um on top1 and on top2, which is bare p+ diffusion, and the outer fingers of the Ø0 pmos on vs: -7 to +7 pA over 0.4 V to 1.4 V. |
+| The hold bench showed 0.1 to 0.15 mV of drift at reltol = 1e-4 that did not come from the switches. | Each comparator firing left 10 to 20 uV on vs at that tolerance. | The hold bench runs at reltol = 1e-5, where a firing leaves 4 to 8 uV. |
+| The held value bowed 0.26 LSB at ff_hot. | Ø0's level-dependent channel charge landed on the isolated vs. | Ø0's buffers have l = 1 um, so its edges are slow and most of that charge drains back to vin: 0.11 LSB. |
 
 ## Whole-channel simulation
 
@@ -56,3 +61,8 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The bit 8 step settled to 1.98 LSB in 1.2 us at ss_cold. | Wide tap switches and column gates hung about 44 pF of junction on vdac instead of 18 pF. | Tap switches graded by row to the least width that keeps 1.4 kOhm of path at ss_cold, two fingers with the shared drain on the line, 40 um column gates: 0.225 LSB. |
 | A DAC transient of one conversion took 370 s of CPU. | The default sparse solver spent about 9 ms an iteration factoring the string, and a 10 ns step in the tran line also capped the time step. | `.options klu` in every whole-channel and DAC transient, and no small step cap. |
 | The tap leakage figure was biased by 0.06 LSB. | The bench estimated the unloaded vdac from the mean of +1 uA and -1 uA test currents, which the switch's nonlinearity skews. | A point with no test current. |
+| With the column gates open during each comparison, vdac bowed 0.88 LSB at ss_cold after endpoint correction (dac_error bench). | The 40 um column gates' channel charge lands on vdac as they open, because its 16 pF is the lower impedance; the pfet's charge bows it at ss_cold and the nfet's at ff_hot. | Column gates of nfet 12 um and pfet 20 um, and one switch polarity a row (nfet on rows 0 to 14, pfet on rows 15 to 31): 0.35, 0.47 and 0.27 LSB at tt, ss_cold and ff_hot. |
+| Half-size dummy column gates drove the ss_cold DAC transient to "timestep too small", and no dummy size cancelled the charge at every corner. | The share of channel charge that lands on vdac moved from about 0.5 to 0.85 over the corners. | No dummies; narrower gates instead. |
+| The DAC settling figure read 0.31 LSB at tt when judged at the column gate's threshold crossing. | The time step spanned the gate's own edge, so part of its channel charge was counted as settling error. | Settling is judged where the column input starts to fall, one inverter delay before the gates open. |
+| `.options bypass=1` moved the settling figure from 0.031 to 0.119 LSB on the first-cut DAC. | Devices whose terminals moved less than the tolerance keep their old charge. | No bypass in any deck of the DAC or the channel. |
+| vdac carried 17.2 pF against 16.15 pF on vs. | 64 column gates of 40 um hung 371 um2 of junction on vdac. | Narrower gates (148 um2) and MIM units of 22.0 um: 16.14 pF at tt. |
