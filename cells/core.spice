@@ -88,13 +88,15 @@ xbdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 
 * latch strobe after the integration window
 * a latch released gradually by the fall of dip and dim passes through a weakly regenerative state that small inputs stall for microseconds, so its tail is switched on by a sharp edge instead
-* a copy of the tail current discharges about 80 ff, so the window tracks the integration over corners
+* a copy of the tail current discharges about 55 ff, so the window tracks the integration over corners
 xdr dly clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn dly bias dmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xds dmid clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdi dly strobe vdd vss core_inv
-xdb strobe strobeb vdd vss core_inv
+* the strobe edge is slowed to a few ns on 100 ff, which keeps transient steps short while the latch regenerates
+xdb strobe strobeb vdd vss core_inv len=1
+xdsc strobeb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * latch, outputs held low by dip and dim until its tail turns on at the strobe
 * the pull-up is strong against the narrow hold devices, so the latch regenerates to the rails with dip and dim still high

@@ -39,12 +39,12 @@ def convert(corner, index, level_mv, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="+")
-    parser.add_argument("--at-once", type=int, default=8)
+    parser.add_argument("--each", type=int, default=8, help="conversions a corner; every corner's run at once")
     parser.add_argument("--folder", type=pathlib.Path, default=ROOT / "build/cpu")
     args = parser.parse_args()
-    jobs = [(corner, index, -50 + 100 * index / max(1, args.at_once - 1)) for corner in args.corner
-            for index in range(args.at_once)]
-    with concurrent.futures.ThreadPoolExecutor(args.at_once) as pool:
+    jobs = [(corner, index, -50 + 100 * index / max(1, args.each - 1)) for corner in args.corner
+            for index in range(args.each)]
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
         results = list(pool.map(lambda job: convert(*job, args.folder), jobs))
     print("| corner | input (mV) | code | CPU (s) | iterations | time points | rejected | load (s) |")
     print("|---|---|---|---|---|---|---|---|")
