@@ -8,7 +8,7 @@ RTL         := rtl/sar_cosim.sv rtl/sar.sv
 
 .PHONY: all cosim convert test signoff layout layout_plot clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)/sar_cosim.so
 

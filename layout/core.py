@@ -9,16 +9,20 @@ BUF_N, BUF_P = 0.84, 1.68
 NAND_W = 0.84
 SAMPLE_N, SAMPLE_P, SAMPLE_LP = 10.0, 20.0, 0.5
 HALF_N, HALF_P, HALF_LP = 7.5, 10.0, 0.35
-PAIR_W, PAIR_L, PAIR_NF = 60.0, 1.0, 6
+PAIR_W, PAIR_L, PAIR_FINGERS = 60.0, 1.0, 8
 TAIL_W, TAIL_L = 2.0, 1.0
 RESET_W = 0.42
 BREF_W, BREF_L = 0.42, 16.0
 BDIO_W, BDIO_L = 3.0, 1.0
+DELAY_RESET_W = 0.42
+DELAY_W, DELAY_L = 2.0, 1.0
+DELAY_SWITCH_W = 0.42
 LATCH_TAIL_W = 2.0
 LATCH_P_W, LATCH_N_W = 1.0, 0.42
 HOLD_W = 0.42
 UNIT_SIDE = 22.2
 INTEGRATOR_SIDE = 4.0
+DELAY_SIDE = 6.0
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -37,6 +41,7 @@ STRAP_GAP = 0.35
 STRAP_H = 0.33
 DEVICE_GAP = 0.3
 TAP_Y = (-1.65, -1.24)
+STRAP_Y = (-1.05, -0.77)
 TRACK_W = 0.4
 TRACK_PITCH = 0.8
 STUB_W = 0.28
@@ -87,11 +92,16 @@ def gate_contact(x, y):
     square("via1", x, y, 0.15)
 
 
-def mos(x0, width, length, columns, gates, far=()):
+def mos(x0, width, length, columns, gates, far=(), strapped=None):
     fingers = len(gates)
     finger_w = width / fingers
     x_end = x0 + (fingers + 1) * SD + fingers * length
     rect("diff", x0, 0, x_end, finger_w)
+
+    # columns of the strapped net join below the diffusion and reach the channel by one stub in the middle
+    strap_x = [x0 + SD / 2 + k * (SD + length) for k, net in enumerate(columns) if net == strapped]
+    if strap_x:
+        rect("met1", strap_x[0] - 0.13, STRAP_Y[0], strap_x[-1] + 0.13, STRAP_Y[1])
 
     for k, net in enumerate(columns):
         x = x0 + SD / 2 + k * (SD + length)
@@ -101,7 +111,9 @@ def mos(x0, width, length, columns, gates, far=()):
         rect("li", x - 0.085, licons[0] - 0.165, x + 0.085, licons[-1] + 0.165)
         for y in cuts(licons[0] - 0.085, licons[-1] + 0.085, 0.17, 0.19, 0):
             square("mcon", x, y, 0.17)
-        rect("met1", x - 0.13, 0, x + 0.13, finger_w)
+        rect("met1", x - 0.13, STRAP_Y[0] if net == strapped else 0, x + 0.13, finger_w)
+        if net == strapped and x != strap_x[len(strap_x) // 2]:
+            continue
         y_via = finger_w - 0.16
         square("via1", x, y_via, 0.15)
         stub(net, x, y_via)
@@ -146,9 +158,9 @@ class Row:
             gates = [gate] * fingers
         self.place(width, length, columns, gates, lvt=lvt)
 
-    def place(self, width, length, columns, gates, far=(), lvt=False):
+    def place(self, width, length, columns, gates, far=(), lvt=False, strapped=None):
         x0 = self.x + (GATE_REACH + 0.16 if far else 0)
-        left, right = mos(x0, width, length, columns, gates, far)
+        left, right = mos(x0, width, length, columns, gates, far, strapped)
         self.height = max(self.height, width / len(gates))
         if lvt:
             self.lvt.append((left, right, width / len(gates)))
@@ -186,19 +198,22 @@ for phase, inverted, buffered in BUFFERS:
     pmos.add(INV_P, 0.15, inverted, phase, "vdd")
     pmos.add(BUF_P, 0.15, buffered, inverted, "vdd")
 
-# sr latch, output inverters, latch and its tail, reset and bias
+# sr latch, output inverters, latch and its tail, bias, strobe and reset
 pmos.add(NAND_W, 0.15, "cmp", "setb", "vdd")
 pmos.add(NAND_W, 0.15, "cmp", "cmpb", "vdd")
 pmos.add(NAND_W, 0.15, "cmpb", "resetb", "vdd")
 pmos.add(NAND_W, 0.15, "cmpb", "cmp", "vdd")
 pmos.add(INV_P, 0.15, "setb", "outp", "vdd")
 pmos.add(INV_P, 0.15, "resetb", "outm", "vdd")
-pmos.add(LATCH_TAIL_W, 0.15, "top", "clkb", "vdd")
+pmos.add(LATCH_TAIL_W, 0.15, "top", "strobeb", "vdd")
 pmos.add(LATCH_P_W, 0.15, "outp", "outm", "top")
 pmos.add(LATCH_P_W, 0.15, "outm", "outp", "top")
+pmos.add(BREF_W, BREF_L, "bias", "vss", "vdd")
+pmos.add(INV_P, 0.15, "strobeb", "strobe", "vdd")
+pmos.add(INV_P, 0.15, "strobe", "dly", "vdd")
+pmos.add(DELAY_RESET_W, 0.15, "dly", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dip", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dim", "clk", "vdd")
-pmos.add(BREF_W, BREF_L, "bias", "vss", "vdd")
 pmos.x += 0.5
 
 # switches
@@ -222,25 +237,33 @@ nmos.add(SAMPLE_N, 0.15, "vs", "ph0n", "vin", lvt=True, fingers=2)
 nmos.add(HALF_N, 0.15, "vs", "ph1n", "top1", lvt=True, fingers=2)
 nmos.add(HALF_N, 0.15, "vs", "ph2n", "top2", lvt=True, fingers=2)
 
-# input pair, fingers abbaabbaabba around shared tail columns
-order = ("ABBA" * PAIR_NF)[:2 * PAIR_NF]
+# input pair, finger pairs in thue-morse order (abbabaab) around their own drain columns
+# eight fingers a side, not the schematic's six, keep the pairs common-centroid with tail columns at both ends,
+# so dip and dim get the same drain area
+# the tail columns are strapped below the diffusion, because a stub on every column coupled dip and dim into the
+# tail, which then rose at each reset and settled too slowly, leaving a kick on vs
+pairs = "".join("AB"[bin(k).count("1") % 2] for k in range(PAIR_FINGERS))
+order = "".join(side * 2 for side in pairs)
 columns = []
 for k in range(len(order) + 1):
-    if k % 2:
+    if k % 2 == 0:
         columns.append("tail")
     else:
-        side = order[k] if k < len(order) else order[k - 1]
-        columns.append("dip" if side == "A" else "dim")
+        columns.append("dip" if pairs[k // 2] == "A" else "dim")
 gates = ["vs" if side == "A" else "vdac" for side in order]
 far = [k for k, side in enumerate(order) if side == "B"]
-nmos.place(PAIR_W * 2, PAIR_L, columns, gates, far=far, lvt=True)
+nmos.place(PAIR_W * 2, PAIR_L, columns, gates, far=far, lvt=True, strapped="tail")
 nmos.x += 0.5
 
-# tail and bias, latch, output inverters, sr latch
-nmos.add(TAIL_W, TAIL_L, "tail", "bias", "vss")
-nmos.add(BDIO_W, BDIO_L, "bias", "bias", "vss")
+# hold devices, tail and bias, strobe, latch, output inverters, sr latch
 nmos.add(HOLD_W, 0.15, "outp", "dip", "vss")
 nmos.add(HOLD_W, 0.15, "outm", "dim", "vss")
+nmos.add(TAIL_W, TAIL_L, "tail", "bias", "vss")
+nmos.add(BDIO_W, BDIO_L, "bias", "bias", "vss")
+nmos.add(DELAY_W, DELAY_L, "dly", "bias", "dmid")
+nmos.add(DELAY_SWITCH_W, 0.15, "dmid", "clk", "vss")
+nmos.add(INV_N, 0.15, "strobe", "dly", "vss")
+nmos.add(INV_N, 0.15, "strobeb", "strobe", "vss")
 nmos.add(LATCH_N_W, 0.15, "outp", "outm", "vss")
 nmos.add(LATCH_N_W, 0.15, "outm", "outp", "vss")
 nmos.add(INV_N, 0.15, "setb", "outp", "vss")
@@ -261,13 +284,20 @@ tap_strip(n_start, n_end, "vss", "psdm")
 rect("nsdm", n_start - 0.2, -0.3, n_end, nmos.height + 0.3)
 lvt_cover(nmos)
 
-# channel tracks, ports first
+# channel tracks, comparator inputs first
+# vs sits beside vdac so that the pair's two gate stubs are equally short, and dip and dim sit last between vss
+# shields and around the vss track, because a neighbour that moves during integration (dly falls then) couples
+# into one side only and shifts the trip point
 row_top = max(pmos.height, nmos.height) + STRAP_GAP + STRAP_H + 1.5
 net_order = sorted({net for net, _, _ in stubs} | {"top1", "top2"})
 ports = ["vin", "vdac", "ph0", "ph1", "ph2", "clkc", "cmp", "vdd", "vss"]
 net_order = ports + [net for net in net_order if net not in ports]
-track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(net_order)}
-channel_top = row_top + len(net_order) * TRACK_PITCH
+inputs = ["vin", "vdac", "vs"]
+shielded = ["shield", "dip", "vss", "dim", "shield"]
+rows = inputs + [net for net in net_order if net not in inputs + shielded] + shielded
+track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net != "shield"}
+shield_y = [row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net == "shield"]
+channel_top = row_top + len(rows) * TRACK_PITCH
 
 # cap array, c1 and c2 on a checkerboard inside a ring of dummies
 GAP = 3.0
@@ -276,16 +306,24 @@ LINE_W = 0.6
 STRAP_W = 1.0
 REACH = 4.0
 array_x = 10.0
-array_y = channel_top + 6.0
+
+# comparator caps in a strip under the array, between two of its lines and close to the pair,
+# which keeps the dip and dim tracks short
+comparator_caps = [("dip", INTEGRATOR_SIDE), ("dim", INTEGRATOR_SIDE), ("dly", DELAY_SIDE)]
+caps_width = sum(side for _, side in comparator_caps) + 2.0 * (len(comparator_caps) - 1)
+caps_x = array_x + 2.5 * PITCH - GAP / 2 - caps_width / 2
+caps_y = channel_top + 1.5
+caps_top = caps_y + max(side for _, side in comparator_caps)
+array_y = caps_top + 5.0
 array_top = array_y + 6 * PITCH - GAP
 
 # bottom plates, one band per column joined along the top, so no met3 lies under the lines
 for column in range(6):
     x = array_x + column * PITCH
     left = x - (5.0 if column == 0 else 0.5)
-    right = x + UNIT_SIDE + (16.0 if column == 5 else 0.5)
+    right = x + UNIT_SIDE + (5.0 if column == 5 else 0.5)
     rect("met3", left, array_y - 3.0, right, array_top + 3.0)
-rect("met3", array_x - 5.0, array_top + 1.8, array_x + 6 * PITCH - GAP + 16.0, array_top + 3.0)
+rect("met3", array_x - 5.0, array_top + 1.8, array_x + 6 * PITCH - GAP + 5.0, array_top + 3.0)
 
 
 def contacts(x1, y1, x2, y2):
@@ -353,15 +391,16 @@ for gap in range(5):
     rect("met4", x - LINE_W / 2, track_y[net] - 0.2, x + LINE_W / 2, array_y + 5 * PITCH - GAP)
     drops.append((net, x))
 
-# integrating caps of the comparator
-for k, net in enumerate(("dip", "dim")):
-    x = array_x + 6 * PITCH - GAP + 3.0 + k * (INTEGRATOR_SIDE + 2.0)
-    y = array_y
-    rect("capm", x, y, x + INTEGRATOR_SIDE, y + INTEGRATOR_SIDE)
-    line = x + INTEGRATOR_SIDE / 2
-    contacts(line - 0.5, y, line + 0.5, y + INTEGRATOR_SIDE)
-    rect("met4", line - 0.5, track_y[net] - 0.2, line + 0.5, y)
+# integrating caps and strobe delay cap, on a plate joined to the top shield
+rect("met3", caps_x - 1.0, shield_y[-1] - TRACK_W / 2, caps_x + caps_width + 1.0, caps_top + 1.0)
+x = caps_x
+for net, side in comparator_caps:
+    rect("capm", x, caps_y, x + side, caps_y + side)
+    line = x + side / 2
+    contacts(line - 0.5, caps_y, line + 0.5, caps_y + side)
+    rect("met4", line - 0.5, track_y[net] - 0.2, line + 0.5, caps_y)
     drops.append((net, line))
+    x += side + 2.0
 
 # bottom plates to vss
 x = array_x - 3.5
@@ -371,15 +410,28 @@ drops.append(("vss", x + 0.6))
 
 # stubs up to the channel
 for net, x, y in stubs:
-    y_track = track_y[net]
-    rect("met2", x - STUB_W / 2, y - 0.16, x + STUB_W / 2, y_track + 0.185)
-    square("via2", x, y_track, 0.2)
+    taps = [track_y[net]] + (shield_y if net == "vss" else [])
+    rect("met2", x - STUB_W / 2, y - 0.16, x + STUB_W / 2, max(taps) + 0.185)
+    for y_track in taps:
+        square("via2", x, y_track, 0.2)
 for net, x in drops:
     square("via3", x, track_y[net], 0.2)
-for net in net_order:
+
+
+def track_span(net):
     xs = [x for name, x, _ in stubs if name == net] + [x for name, x in drops if name == net]
+    return min(xs) - 0.6, max(xs) + 0.6
+
+
+for net in net_order:
+    x1, x2 = track_span(net)
     y = track_y[net]
-    rect("met3", min(xs) - 0.6, y - TRACK_W / 2, max(xs) + 0.6, y + TRACK_W / 2)
+    rect("met3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+
+# vss shields
+spans = [track_span(net) for net in ("dip", "dim", "vss")]
+for y in shield_y:
+    rect("met3", min(a for a, _ in spans), y - TRACK_W / 2, max(b for _, b in spans), y + TRACK_W / 2)
 
 # labels
 for net in net_order:
