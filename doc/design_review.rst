@@ -36,14 +36,14 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        8 pF, while the comparator's kickback needs 11 to 22 pF against 16 pF on vs.
      - serious
      - 16 pF on vdac matched to vs, string of 25 kOhm (40 uA), unit of about 24 Ohm
-     - bench dac_settle (row dac_settling); bench comparator (row comparator_kickback, not measured yet: the bench is voided and open)
+     - bench dac_settle (row dac_settling); bench comparator (row comparator_kickback)
    * - 4
      - A strike on vs during a comparison leaves vs only through the half switches, and a fast
        comparator integrates the spike as input, so bit 9 can flip. The plan struck only C1.
      - serious
      - the strike bench also hits vs during the bit 9 and bit 0 comparisons; the comparator
        integrates for at least 50 ns
-     - bench strike (row strike); bench comparator (row comparator_integration, not measured yet: the bench is voided and open)
+     - bench strike (row strike); bench comparator (row comparator_integration)
    * - 5
      - A strike on an SR latch node between decision and read flips the bit for any input.
      - serious
@@ -97,8 +97,8 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        400 mV of margin, so the row passes. Only a level a few codes from mid-scale shows the
        wrong decision as a move of about 20 LSB.
      - serious
-     - the strike bench converts two levels, near codes 515 and 508, and strikes vs 5 ns after
-       clkc rises in the bit 9 comparison at each, against each level's own unstruck code
+     - the strike bench converts two levels, near codes 515 and 508, and strikes vs in the bit 9
+       comparison at each, against each level's own unstruck frame at the same position
      - bench strike (levels a and b)
    * - 14
      - One conversion at tt took 286 s of CPU (20,013 Newton iterations at 10 ms, 4,636 time

@@ -5,7 +5,7 @@ converts the differential voltage of a 2 kOhm Wheatstone bridge to a 10-bit code
 pin-selected ranges: ±0.5 V (range low, gain 1) and ±62.5 mV (range high, gain 8). A difference-amplifier
 PGA turns the bridge voltage into a single-ended voltage between 0.4 V and 1.4 V, a dual-capacitor
 sample-and-hold stores it on two 8 pF halves, and a successive-approximation loop compares it with the
-taps of a 1024-unit resistor string through a StrongARM comparator. C2 and then C1 are reconnected to the
+taps of a 1024-unit resistor string through a double-tail comparator and an SR latch. C2 and then C1 are reconnected to the
 comparator node just before each comparison, so that the charge of a single-event strike on one isolated
 half is shared over 16 pF (Soft-Error-Tolerant SAR ADC Using Dual-Capacitor Sample-and-Hold Control,
 section 3.1).
@@ -14,7 +14,7 @@ section 3.1).
  bridge   inp  +-----------+ vpga +----------------- core ------------------+
  1 kOhm --------+ pga_net   +------+ Ø0 -+- vs -+- Ø2 - C2 (8 x 1 pF)        |
  each side inn  | + opamp   |      |     |      +- Ø1 - C1 (8 x 1 pF)        |
- ---------------+ gain 1, 8 |      |     +---------------- (+) StrongARM ---+-- cmp --+
+ ---------------+ gain 1, 8 |      |     +---------------- (+) comparator --+-- cmp --+
  vcm 0.9 V -----+           |      |                       (-) + SR latch   |         |
                 +-----^-----+      +---------------------------^------------+         |
                       | g8                           vdac 16 pF|                      |
@@ -128,11 +128,14 @@ start of the next frame's six track cycles. The logic runs in ngspice through d_
 the analog blocks through bridges with 5 ns edges that drive inverters inside each block. Noise is absent
 from these transients.
 
-Simulation is slow. One whole-channel conversion took 296 s of CPU at tt on an idle machine
-(`make convert` on commit 63f4ad2, 20 mV on the fine range, code 669), and 434 s at tt and 471 s at
-ss_cold as single-frame runs beside the clean-clone sign-off run of commit dbbcd91, against 45 s and 60 s
-in the plan. The DAC's 1508 transistors set the cost of every Newton iteration. That sign-off run
-took 5,801 s of wall time in .ci/run on 8 cores.
+The specification names a StrongARM comparator. The core uses a double-tail comparator instead, because a
+StrongARM whose tail is current-limited, as 50 ns of integration requires, cannot also hold both outputs at
+the rails (design review, finding 19). Its first stage integrates vs - vdac on its own drains from the
+moment clkc rises. A copy of the first stage's tail current discharges 55 fF, and when that node falls, a
+sharp strobe switches on the latch's own tail, so the latch regenerates from the integrated difference and
+holds its outputs at the rails until reset.
+
+Simulation is slow. See the table of simulation cost below.
 
 The measurement code (endpoint fit and level placement, THD, strike moves, reading ngspice's output) and
 the logic's reset, first-frame, range-change and bias cases are tested by `make test`.

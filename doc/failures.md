@@ -49,9 +49,11 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | Failure | Cause | Fix |
 |---|---|---|
 | One conversion had not finished after 20 minutes of CPU. | The tran line's 5 ns step also capped the largest time step, and the default sparse solver was slow on the string. | `.options klu` and a step limit of 100 ns: about 300 s of CPU a conversion at tt, still six times the plan's 45 s. |
-| At ff_hot the third frame of each three-frame run converted 200 to 369 codes off (fine range); the first two frames were within 5 codes. | Not found yet; it is open. | None yet. The sign-off run of the clean clone of commit dbbcd91 shows it in sweep_fine at ff_hot. |
-| A C2 strike (negative) mid-conversion at ff_hot moved the code by 253 LSB, and a vs strike in the bit 9 comparison at ss_cold by 15 LSB. | The bit 9 case is the one that the strike bench's second level was added to catch: the comparator does not average the strike out at ss_cold. The ff_hot case is not explained yet. | None yet; both stand on the open list. |
-| The comparator bench gave no figure at any corner under sign-off. | Its timed decisions look for cmp edges after each clkc edge, and with vdac fed through 7 kOhm the decisions at 0.25 LSB did not come out as the bench expects, so the measures tcmp and cend found nothing and signoff voided the run. | None yet; the bench must hold vdac on 16 pF as the channel now does. |
+| At ff_hot the third frame of each three-frame run converted 200 to 369 codes off (fine range); the first two frames were within 5 codes. | The StrongARM latched the wrong way with 193 mV and 299 mV of input (design review, finding 19); the frame position was not the cause. | The comparator of the core and phase section above. |
+| A C2 strike (negative) mid-conversion at ff_hot moved the code by 253 LSB, and a vs strike in the bit 9 comparison at ss_cold by 15 LSB. | The struck frame was compared with an unstruck frame at another position in its run, the vs strike landed before the first cut's pair conducted, and the first cut's comparator lost decisions by itself (findings 19 to 21). | Each struck frame is compared with an unstruck frame of its level at the same position, vs is struck from the pair's own conduction, and the comparator was replaced. |
+| The comparator bench gave no figure at any corner under sign-off. | Its timed decisions look for cmp edges after each clkc edge, and with vdac fed through 7 kOhm the decisions at 0.25 LSB did not come out as the bench expects, so the measures tcmp and cend found nothing and signoff voided the run. | The bench holds vdac on 16 pF behind a column gate, as the channel does, and finds each level's trip point by a search before it times decisions at 0.25 LSB either side. |
+| Restoring trtol to 7 in channel runs (`set xtrtol=7`) halved the CPU of a conversion but moved the held value by 2 mV and let the comparator resolve the wrong way. | With XSPICE devices present ngspice lowers trtol to 1; at 7 the steps across the sampling edges and the comparator's regeneration grew to tens of ns. | Channel runs keep ngspice's trtol of 1 for XSPICE circuits. |
+| `.options bypass=1` in channel runs moved the held value by 0.3 mV. | Bypassed devices keep their old charge. | No bypass in channel runs. |
 | With `method=gear` a 20 mV fine-range input converted to 960 instead of about 667. | Not found. Trapezoidal integration gives the expected code, and loose tolerances (reltol = 3e-3) moved it by 12 codes. | Channel runs keep trapezoidal integration and the default tolerances. |
 
 ## DAC
