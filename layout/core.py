@@ -6,9 +6,11 @@ import klayout.db as db
 # sizes from cells/core.spice
 INV_N, INV_P = 0.42, 0.84
 BUF_N, BUF_P = 0.84, 1.68
+PHASE0_L = 1.0
 NAND_W = 0.84
 SAMPLE_N, SAMPLE_P, SAMPLE_LP = 10.0, 20.0, 0.5
 HALF_N, HALF_P, HALF_LP = 7.5, 10.0, 0.35
+BALANCE_W, BALANCE_L = 34.0, 0.35
 PAIR_W, PAIR_L, PAIR_FINGERS = 60.0, 1.0, 8
 TAIL_W, TAIL_L = 2.0, 1.0
 RESET_W = 0.42
@@ -17,12 +19,15 @@ BDIO_W, BDIO_L = 3.0, 1.0
 DELAY_RESET_W = 0.42
 DELAY_W, DELAY_L = 2.0, 1.0
 DELAY_SWITCH_W = 0.42
+STROBE_BUFFER_L = 1.0
 LATCH_TAIL_W = 2.0
 LATCH_P_W, LATCH_N_W = 1.0, 0.42
 HOLD_W = 0.42
 UNIT_SIDE = 22.2
 INTEGRATOR_SIDE = 4.0
-DELAY_SIDE = 6.0
+DELAY_SIDE = 5.0
+STROBE_SIDE = 7.0
+LATCH_LOAD_SIDE = 7.0
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -33,7 +38,13 @@ LAYERS = {
     "met3_label": (70, 5), "met3_pin": (70, 16),
 }
 
-BUFFERS = [("ph0", "ph0b", "ph0n"), ("ph1", "ph1b", "ph1n"), ("ph2", "ph2b", "ph2n"), ("clkc", "clkb", "clk")]
+# input, inverted, buffered, second stage widths, length
+BUFFERS = [
+    ("ph0", "ph0b", "ph0n", INV_N, INV_P, PHASE0_L),
+    ("ph1", "ph1b", "ph1n", BUF_N, BUF_P, 0.15),
+    ("ph2", "ph2b", "ph2n", BUF_N, BUF_P, 0.15),
+    ("clkc", "clkb", "clk", BUF_N, BUF_P, 0.15),
+]
 
 SD = 0.29
 GATE_REACH = 0.45
@@ -50,6 +61,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
 layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+turn = None
 
 
 def nm(value):
@@ -57,6 +69,8 @@ def nm(value):
 
 
 def rect(layer, x1, y1, x2, y2):
+    if turn:
+        (x1, y1), (x2, y2) = turn(x1, y1), turn(x2, y2)
     top.shapes(layer_index[layer]).insert(
         db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
@@ -79,6 +93,8 @@ drops = []
 
 
 def stub(net, x, y):
+    if turn:
+        x, y = turn(x, y)
     stubs.append((net, x, y))
 
 
@@ -167,6 +183,14 @@ class Row:
         self.x = right + DEVICE_GAP
 
 
+def lying(x, y, width, length, net, gate):
+    # a single finger drawn standing, with x and y swapped, so it lies along x from (x, y)
+    global turn
+    turn = lambda u, v: (x + v, y + u)
+    mos(0, width, length, [net, net], [gate])
+    turn = None
+
+
 def tap_strip(x1, x2, net, implant):
     y1, y2 = TAP_Y
     rect("tap", x1, y1, x2, y2)
@@ -194,9 +218,9 @@ p_start = 1.0
 pmos = Row(p_start)
 
 # phase buffers
-for phase, inverted, buffered in BUFFERS:
-    pmos.add(INV_P, 0.15, inverted, phase, "vdd")
-    pmos.add(BUF_P, 0.15, buffered, inverted, "vdd")
+for phase, inverted, buffered, _, second_p, length in BUFFERS:
+    pmos.add(INV_P, length, inverted, phase, "vdd")
+    pmos.add(second_p, length, buffered, inverted, "vdd")
 
 # sr latch, output inverters, latch and its tail, bias, strobe and reset
 pmos.add(NAND_W, 0.15, "cmp", "setb", "vdd")
@@ -209,7 +233,7 @@ pmos.add(LATCH_TAIL_W, 0.15, "top", "strobeb", "vdd")
 pmos.add(LATCH_P_W, 0.15, "outp", "outm", "top")
 pmos.add(LATCH_P_W, 0.15, "outm", "outp", "top")
 pmos.add(BREF_W, BREF_L, "bias", "vss", "vdd")
-pmos.add(INV_P, 0.15, "strobeb", "strobe", "vdd")
+pmos.add(INV_P, STROBE_BUFFER_L, "strobeb", "strobe", "vdd")
 pmos.add(INV_P, 0.15, "strobe", "dly", "vdd")
 pmos.add(DELAY_RESET_W, 0.15, "dly", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dip", "clk", "vdd")
@@ -217,7 +241,7 @@ pmos.add(RESET_W, 0.15, "dim", "clk", "vdd")
 pmos.x += 0.5
 
 # switches
-pmos.add(SAMPLE_P, SAMPLE_LP, "vs", "ph0b", "vin", lvt=True, fingers=2)
+pmos.add(SAMPLE_P, SAMPLE_LP, "vin", "ph0b", "vs", lvt=True, fingers=2)
 pmos.add(HALF_P, HALF_LP, "vs", "ph1b", "top1", lvt=True, fingers=2)
 pmos.add(HALF_P, HALF_LP, "vs", "ph2b", "top2", lvt=True, fingers=2)
 p_end = pmos.x
@@ -228,8 +252,22 @@ rect("psdm", p_start - 0.2, -0.3, p_end, pmos.height + 0.3)
 rect("nwell", p_start - 1.0, TAP_Y[0] - 0.4, p_end + 0.3, pmos.height + 1.0)
 lvt_cover(pmos)
 
+# balance diffusions of top1 and top2, lying under the tap strip with their stubs between the groups
+# each is one finger, so its p+ area and edge are those of the schematic
+BALANCE_STEP = 1.5
+balance_x = p_end + 0.6 - (BALANCE_W - 0.16)
+balance_y = TAP_Y[0] - 2.35
+balance_low = balance_y - 2.4
+lying(balance_x, balance_y, BALANCE_W, BALANCE_L, "top1", "vdd")
+lying(balance_x + BALANCE_STEP, balance_low, BALANCE_W, BALANCE_L, "top2", "vdd")
+balance_right = balance_x + BALANCE_STEP + BALANCE_W
+balance_top = balance_y + 2 * SD + BALANCE_L
+rect("psdm", balance_x - 0.125, balance_low - 0.125, balance_right + 0.125, balance_top + 0.125)
+rect("lvtn", balance_x - 0.2, balance_low - 0.2, balance_right + 0.2, balance_top + 0.2)
+rect("nwell", balance_x - 0.5, balance_low - 0.5, balance_right + 0.3, TAP_Y[0] - 0.3)
+
 # nmos group
-n_start = p_end + 3.0
+n_start = p_end + 3.0 + 2 * BALANCE_STEP
 nmos = Row(n_start)
 
 # switches
@@ -263,7 +301,7 @@ nmos.add(BDIO_W, BDIO_L, "bias", "bias", "vss")
 nmos.add(DELAY_W, DELAY_L, "dly", "bias", "dmid")
 nmos.add(DELAY_SWITCH_W, 0.15, "dmid", "clk", "vss")
 nmos.add(INV_N, 0.15, "strobe", "dly", "vss")
-nmos.add(INV_N, 0.15, "strobeb", "strobe", "vss")
+nmos.add(INV_N, STROBE_BUFFER_L, "strobeb", "strobe", "vss")
 nmos.add(LATCH_N_W, 0.15, "outp", "outm", "vss")
 nmos.add(LATCH_N_W, 0.15, "outm", "outp", "vss")
 nmos.add(INV_N, 0.15, "setb", "outp", "vss")
@@ -274,9 +312,9 @@ nmos.add(NAND_W, 0.15, "cmpb", "resetb", "reset_mid")
 nmos.add(NAND_W, 0.15, "reset_mid", "cmp", "vss")
 
 # phase buffers
-for phase, inverted, buffered in BUFFERS:
-    nmos.add(INV_N, 0.15, inverted, phase, "vss")
-    nmos.add(BUF_N, 0.15, buffered, inverted, "vss")
+for phase, inverted, buffered, second_n, _, length in BUFFERS:
+    nmos.add(INV_N, length, inverted, phase, "vss")
+    nmos.add(second_n, length, buffered, inverted, "vss")
 n_end = nmos.x
 
 # taps and implant
@@ -288,13 +326,16 @@ lvt_cover(nmos)
 # vs sits beside vdac so that the pair's two gate stubs are equally short, and dip and dim sit last between vss
 # shields and around the vss track, because a neighbour that moves during integration (dly falls then) couples
 # into one side only and shifts the trip point
+# top1 and top2 sit on their own vss shield, because strobeb ran 2.4 um below top1 over most of its length
+# and its fall at the strobe coupled about 3 fF into the held network, which read as kickback on vs
 row_top = max(pmos.height, nmos.height) + STRAP_GAP + STRAP_H + 1.5
 net_order = sorted({net for net, _, _ in stubs} | {"top1", "top2"})
 ports = ["vin", "vdac", "ph0", "ph1", "ph2", "clkc", "cmp", "vdd", "vss"]
 net_order = ports + [net for net in net_order if net not in ports]
 inputs = ["vin", "vdac", "vs"]
+held = ["shield", "top1", "top2"]
 shielded = ["shield", "dip", "vss", "dim", "shield"]
-rows = inputs + [net for net in net_order if net not in inputs + shielded] + shielded
+rows = inputs + [net for net in net_order if net not in inputs + held + shielded] + held + shielded
 track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net != "shield"}
 shield_y = [row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net == "shield"]
 channel_top = row_top + len(rows) * TRACK_PITCH
@@ -307,13 +348,20 @@ STRAP_W = 1.0
 REACH = 4.0
 array_x = 10.0
 
-# comparator caps in a strip under the array, between two of its lines and close to the pair,
-# which keeps the dip and dim tracks short
-comparator_caps = [("dip", INTEGRATOR_SIDE), ("dim", INTEGRATOR_SIDE), ("dly", DELAY_SIDE)]
-caps_width = sum(side for _, side in comparator_caps) + 2.0 * (len(comparator_caps) - 1)
-caps_x = array_x + 2.5 * PITCH - GAP / 2 - caps_width / 2
+# comparator caps in strips under the array
+# the integrating and delay caps sit between two of its middle lines, close to the pair, which keeps the dip,
+# dim and dly tracks short. The latch loads and the strobe cap sit right of the last line, so their drops cross
+# neither top1 nor top2
+CAP_SPACE = 2.0
+middle_caps = [("dip", INTEGRATOR_SIDE), ("dim", INTEGRATOR_SIDE), ("dly", DELAY_SIDE)]
+right_caps = [("strobeb", STROBE_SIDE), ("outp", LATCH_LOAD_SIDE), ("outm", LATCH_LOAD_SIDE)]
+middle_width = sum(side for _, side in middle_caps) + CAP_SPACE * (len(middle_caps) - 1)
+cap_strips = [
+    (array_x + 2.5 * PITCH - GAP / 2 - middle_width / 2, middle_caps),
+    (array_x + 5 * PITCH - GAP / 2 + 3.0, right_caps),
+]
 caps_y = channel_top + 1.5
-caps_top = caps_y + max(side for _, side in comparator_caps)
+caps_top = caps_y + max(side for _, caps in cap_strips for _, side in caps)
 array_y = caps_top + 5.0
 array_top = array_y + 6 * PITCH - GAP
 
@@ -391,16 +439,19 @@ for gap in range(5):
     rect("met4", x - LINE_W / 2, track_y[net] - 0.2, x + LINE_W / 2, array_y + 5 * PITCH - GAP)
     drops.append((net, x))
 
-# integrating caps and strobe delay cap, on a plate joined to the top shield
-rect("met3", caps_x - 1.0, shield_y[-1] - TRACK_W / 2, caps_x + caps_width + 1.0, caps_top + 1.0)
-x = caps_x
-for net, side in comparator_caps:
-    rect("capm", x, caps_y, x + side, caps_y + side)
-    line = x + side / 2
-    contacts(line - 0.5, caps_y, line + 0.5, caps_y + side)
-    rect("met4", line - 0.5, track_y[net] - 0.2, line + 0.5, caps_y)
-    drops.append((net, line))
-    x += side + 2.0
+# comparator caps, each strip on a plate joined to the top shield
+plates = []
+for x, caps in cap_strips:
+    width = sum(side for _, side in caps) + CAP_SPACE * (len(caps) - 1)
+    plates.append((x - 1.0, x + width + 1.0))
+    rect("met3", x - 1.0, shield_y[-1] - TRACK_W / 2, x + width + 1.0, caps_top + 1.0)
+    for net, side in caps:
+        rect("capm", x, caps_y, x + side, caps_y + side)
+        line = x + side / 2
+        contacts(line - 0.5, caps_y, line + 0.5, caps_y + side)
+        rect("met4", line - 0.5, track_y[net] - 0.2, line + 0.5, caps_y)
+        drops.append((net, line))
+        x += side + CAP_SPACE
 
 # bottom plates to vss
 x = array_x - 3.5
@@ -429,7 +480,7 @@ for net in net_order:
     rect("met3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
 
 # vss shields
-spans = [track_span(net) for net in ("dip", "dim", "vss")]
+spans = [track_span(net) for net in ("dip", "dim", "vss")] + plates
 for y in shield_y:
     rect("met3", min(a for a, _ in spans), y - TRACK_W / 2, max(b for _, b in spans), y + TRACK_W / 2)
 
