@@ -25,7 +25,7 @@ xp vin onb vs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=2
 
 * the nmos is narrowed because its channel charge, lost to vin at sampling, bends the held value at ff_hot
 * at ff_hot n+ to substrate leaks about 20 pa per um2 and 4.6 pa per um of edge, p+ to nwell 0.2 and 1.3,
-* so the held network lost about 220 pa. The off pmos on top is bare p+ diffusion sized to return it
+* so the held network lost about 220 pa, and the off pmos on top is bare p+ diffusion sized to return it
 .subckt core_half top vs on onb vdd vss wd=34
 xsw top vs on onb vdd vss core_tgate wn=7.5 wp=10
 xdm top vdd top vdd sky130_fd_pr__pfet_01v8_lvt w={wd} l=0.35 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}

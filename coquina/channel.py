@@ -32,9 +32,10 @@ STRIKE_FALL = 100e-12
 CYCLE = 2.5e-6
 SAMPLE_CYCLE = 6
 
-# first-stage node of the comparator whose fall marks the input pair's conduction
-CONDUCTION_NODE = "xdut.xcore.dip"
-CONDUCTION_DROP = 0.02
+# the comparator's pair conducts through its reset devices between comparisons and integrates on its drains
+# once they are released, so its conduction is timed by the core's own clock; a 20 mV fall of dip was already
+# reached at the falling clock edge, before clkc rose
+CONDUCTION_NODE = "xdut.xcore.clk"
 
 
 def frame_start(index):
@@ -46,7 +47,7 @@ def edges(index):
     """Measures of the phase edges of frame index, from which strike instants are placed."""
     sample = frame_start(index) + SAMPLE_CYCLE * CYCLE
     request = sample + CYCLE / 2
-    conduct = f"v({CONDUCTION_NODE})='vdd-{CONDUCTION_DROP}' fall=1"
+    conduct = f"v({CONDUCTION_NODE})='vdd/2' rise=1"
     return {
         f"t_sample_f{index}": f"v(xdut.ph1)='vdd/2' fall=1 td={sample - 0.1e-6:.9g}",
         f"t_conduct_first_f{index}": f"{conduct} td={request:.9g}",

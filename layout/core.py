@@ -350,7 +350,7 @@ array_x = 10.0
 
 # comparator caps in strips under the array
 # the integrating and delay caps sit between two of its middle lines, close to the pair, which keeps the dip,
-# dim and dly tracks short. The latch loads and the strobe cap sit right of the last line, so their drops cross
+# dim and dly tracks short, and the latch loads and the strobe cap sit right of the last line, so their drops cross
 # neither top1 nor top2
 CAP_SPACE = 2.0
 middle_caps = [("dip", INTEGRATOR_SIDE), ("dim", INTEGRATOR_SIDE), ("dly", DELAY_SIDE)]

@@ -32,21 +32,21 @@ section 3.1).
 ## Results
 
 <!-- results: begin -->
-Figures from the sign-off run of .ci/run on a clean clone of commit dbbcd91 (tt, ss_cold, ff_hot and five mismatch samples at tt). Its verdict was SIGNOFF FAIL only because converts_typ_fine, converts_typ_coarse and comparator_integration were not yet on the open list, which now holds them. Every figure comes from the schematic (no layout is extracted yet); 'worst' is the worst value over the corners or samples that the row names.
+Figures from the run of .ci/run on a clean clone of commit e2f6b3a, with an empty HOME (tt, ss_cold, ff_hot and five mismatch samples at tt); its verdict was SIGNOFF OPEN. Every figure of this table comes from the schematic (the drawn core is judged in its own configuration, see Layout); 'worst' is the worst value over the corners or samples that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole channel at typical, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 2 LSB | tt | missed on the schematic |
-| Whole channel at typical, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 2 LSB | tt | missed on the schematic |
-| Transistors with the extracted core, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 369 LSB | ff_hot | missed on the schematic |
-| Transistors with the extracted core, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 3 LSB | ss_cold | missed on the schematic |
-| Fixed-seed mismatch at typical, ±62.5 mV range (DAC, comparator and gain-8 network together): worst code error of the 8-level sweep in every sample | at most 1.5 LSB | 2 LSB | tt sample 1 | missed on the schematic |
+| Whole channel at typical, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
+| Whole channel at typical, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
+| Transistors with the extracted core, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
+| Transistors with the extracted core, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 2 LSB | ff_hot | missed on the schematic |
+| Fixed-seed mismatch at typical, ±62.5 mV range (DAC, comparator and gain-8 network together): worst code error of the 8-level sweep in every sample | at most 1.5 LSB | 1 LSB | tt sample 1 | met on the schematic |
 | Offset before any trim, ±62.5 mV range (reported, does not bind) | no limit | -1 LSB | tt | measured on the schematic (stretch) |
-| Offset before any trim, ±0.5 V range (reported, does not bind) | no limit | 0.5 LSB | tt | measured on the schematic (stretch) |
-| Transistors with the extracted core: largest code move from a 20.74 fC strike at four instants of hold, against the unstruck code | at most 2 LSB | 253 LSB | ff_hot | missed on the schematic |
-| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 1, loaded by the S/H | at most -66 dBc | -83.19 dBc | ff_hot | met on the schematic |
-| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 8, loaded by the S/H | at most -66 dBc | -74.746 dBc | ff_hot | met on the schematic |
-| Schematic: PGA THD at gain 1, stretch goal | at most -72 dBc | -83.19 dBc | ff_hot | met on the schematic (stretch) |
+| Offset before any trim, ±0.5 V range (reported, does not bind) | no limit | -1 LSB | tt | measured on the schematic (stretch) |
+| Transistors with the extracted core: largest code move from a 20.74 fC strike at four instants of hold, against the unstruck code | at most 2 LSB | 18 LSB | tt | missed on the schematic |
+| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 1, loaded by the S/H | at most -66 dBc | -83.191 dBc | ff_hot | met on the schematic |
+| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 8, loaded by the S/H | at most -66 dBc | -74.747 dBc | ff_hot | met on the schematic |
+| Schematic: PGA THD at gain 1, stretch goal | at most -72 dBc | -83.191 dBc | ff_hot | met on the schematic (stretch) |
 | Schematic: PGA loop phase margin at gain 1, loaded by the 16 pF S/H | at least 60 deg | 71.289 deg | ff_hot | met on the schematic |
 | Typical corner: channel power at 25 kS/s, references, VCM and bias current included | at most 300 uW | none |  | not measured |
 | Model with slow-corner parameters: SNDR on the ±62.5 mV range, 32,768-point FFT at 1221.47 Hz | at least 52 dB | none |  | not measured |
@@ -58,19 +58,26 @@ Figures from the sign-off run of .ci/run on a clean clone of commit dbbcd91 (tt,
 | SAR logic after the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners | at least 0 ns | none |  | not measured |
 | SAR logic after the stock OpenROAD flow: routing, DRC and antenna violations | at most 0 | none |  | not measured |
 | Whole channel with ibias = 0: highest level of valid around the first publish | at most 0.2 V | 0 V | tt | met on the schematic |
-| Core switches, signal from 0.4 V to 1.4 V: worst on-resistance | at most 2 kOhm | 1.4875 kOhm | ss_cold | met |
-| Sampling switch off, 0.1 V across it: worst leakage | at most 100 pA | 33.799 pA | ff_hot | met |
-| Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | none |  | not measured |
-| Comparator: least integration time before regeneration, over levels | at least 50 ns | none |  | not measured |
-| Comparator: wrong decisions at 0.25 LSB either side of its trip point, over levels | at most 0 | none |  | not measured |
-| Comparator kickback left between vs and vdac with their real loads | at most 0.2 LSB | none |  | not measured |
-| Phase generator: least of the delays between ordered edges | at least 50 ns | 86.194 ns | ff_hot | met on the schematic |
-| Phase generator: greatest of the delays between ordered edges | at most 300 ns | 235.9 ns | ss_cold | met on the schematic |
-| DAC tap switch and column gate in series: worst over every row | at most 2 kOhm | 1.3522 kOhm | ss_cold | met on the schematic |
-| DAC: vdac against its ideal tap with no load, from tap-switch leakage | at most 0.2 LSB | 0.17801 LSB | ff_hot | met on the schematic |
-| DAC bit 8 step on the middle rows: error 1.2 us after the clock edge | at most 0.25 LSB | 0.22544 LSB | ss_cold | met on the schematic |
+| Core switches, signal from 0.4 V to 1.4 V: worst on-resistance | at most 2 kOhm | 1.5927 kOhm | ss_cold | met |
+| Sampling switch off, 0.1 V across it: worst leakage | at most 100 pA | 6.3411 pA | ff_hot | met |
+| Core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.12636 LSB | ff_hot | met on the schematic |
+| Core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.1321 LSB | ff_hot | met on the schematic |
+| Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | 303.14 ns | ss_cold | met on the schematic |
+| Comparator: least integration time before regeneration, over levels | at least 50 ns | 79.121 ns | ff_hot | met on the schematic |
+| Comparator: wrong decisions at 0.25 LSB either side of its trip point, over levels | at most 0 | 0 | tt | met on the schematic |
+| Comparator kickback left between vs and vdac with their real loads | at most 0.2 LSB | 0.094201 LSB | ss_cold | met on the schematic |
+| Comparator: worst distance of a decided output from its rail until reset, over levels | at most 10 % | 4.7383 % | tt | met on the schematic |
+| Comparator trip point at five levels from 0.4375 V to 1.3625 V: bow after endpoint correction | at most 0.3 LSB | 0.021581 LSB | tt | met on the schematic |
+| Phase generator: least of the delays between ordered edges | at least 50 ns | 86.159 ns | ff_hot | met on the schematic |
+| Phase generator: greatest of the delays between ordered edges | at most 300 ns | 236.53 ns | ss_cold | met on the schematic |
+| DAC tap switch and column gate in series: worst over every row | at most 2 kOhm | 1.4732 kOhm | ss_cold | met on the schematic |
+| DAC: vdac against its ideal tap with no load, from tap-switch leakage | at most 0.2 LSB | 0.14164 LSB | ff_hot | met on the schematic |
+| DAC bit 8 step on the middle rows: error as the column gates open, 1.25 us after the clock edge | at most 0.25 LSB | 0.13936 LSB | ss_cold | met on the schematic |
+| DAC: vdac held with the column gates open, against its ideal tap at the sweep's taps and near the cut-offs, worst after endpoint correction | at most 0.5 LSB | 0.46965 LSB | ss_cold | met on the schematic |
 | Op-amp open-loop gain, input common mode from 0.7 V to 1.1 V: least value | at least 63 dB | 64.893 dB | ff_hot | met on the schematic |
-| PGA at gain 8 reconnected to a held charge at the other extreme: error after 12 us | at most 0.25 LSB | 0.0051177 LSB | ss_cold | met on the schematic |
+| PGA at gain 8 reconnected to a held charge at the other extreme: error after 12 us | at most 0.25 LSB | 0.0020471 LSB | ss_cold | met on the schematic |
+| Whole channel: largest code move from a 20.74 fC strike on vdac in the bit 9 comparison, column gates open | at most 2 LSB | 0 LSB | tt | met on the schematic |
+| Strike bench: code move of a frame struck by nothing, against the unstruck frame at the same position | at most 0 LSB | 0 LSB | tt | met on the schematic |
 <!-- results: end -->
 
 The open items, with their figures and reasons, are listed in signoff/pending, which CI prints.
@@ -110,35 +117,98 @@ OPEN means that everything that failed is on the open list.
 
 Every row of signoff/coquina.limits.toml, and the project's own rows of signoff/coquina.toml, is judged by
 `signoff run signoff/coquina.toml` at tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high res and cap) and
-ff_hot (1.89 V, 125 C, low res and cap), unless the row names its corners.
+ff_hot (1.89 V, 125 C, low res and cap), unless the row names its corners. The drawn core has its own
+configuration, signoff/core.toml, described under Layout.
 
 | Bench | Kind | Measures |
 |---|---|---|
 | sweep_fine, sweep_coarse | command | 8-level DC sweep of the whole channel: the end levels at ±0.875 of full scale, then six levels at code centres of the line through the end codes; code error after endpoint correction, offset |
-| strike | command | 20.74 fC strikes (5 ps rise, 100 ps fall) at four instants of hold with both polarities near code 515, and on vs in the bit 9 comparison near code 508, each against its level's unstruck code |
+| strike | command | 20.74 fC strikes (5 ps rise, 100 ps fall) near codes 515 and 508, each frame against an unstruck frame of its level at the same position in its run: C1 after sampling, C2 mid-conversion, vs as the comparator's pair starts to conduct in the bit 9 comparison and 20 ns and 50 ns later, vs 20 ns into the bit 0 comparison, vdac in the bit 9 comparison, and a frame struck by nothing |
 | nobias | deck | the whole channel with ibias at 0: valid stays low |
 | power | deck | supply and reference power over the second frame |
 | pga_thd, pga_loop, opamp_cm, pga_settle | deck | PGA distortion at both gains with the core tracking, loop phase margin by Middlebrook's injection, op-amp gain over input common mode, settling onto a held charge |
-| switch, comparator, phase | deck | switch on-resistance and leakage, comparator decision, integration and kickback, phase delays |
-| dac_path, dac_settle | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step |
+| switch, phase | deck | switch on-resistance and leakage, phase delays |
+| comparator | deck | trip point by a successive-approximation search at seven levels from 0.4 V to 1.4 V with vdac held on 16 pF, then decisions at 0.25 LSB either side: decision and integration time, held outputs, wrong decisions, kickback, trip-point bow after endpoint correction |
+| hold | deck | the core alone at nine levels: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
+| dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
+
+The strike figures of the results table come from a run whose vs strikes were placed from a 20 mV fall of
+the comparator's dip node, reached 6 ns after the falling clock edge, before clkc rose. They are now placed from
+the core's own clock, as the pair starts to integrate (doc/failures.md).
+
+The hold, dac_error and comparator benches hold the three shares of the sweep's linearity budget (0.2, 0.5
+and 0.3 LSB). They run at tighter tolerances than the channel (reltol = 1e-5 and 1e-6), because a pedestal
+of a few fC on 16 pF is below the resolution of ngspice's default tolerance.
 
 A whole-channel run resets the channel once and converts up to three frames, each a single conversion of
 its own DC level. The bridge steps to the next level as the previous frame publishes its code, which is the
 start of the next frame's six track cycles. The logic runs in ngspice through d_cosim, and its outputs reach
 the analog blocks through bridges with 5 ns edges that drive inverters inside each block. Noise is absent
-from these transients.
-
-The specification names a StrongARM comparator. The core uses a double-tail comparator instead, because a
-StrongARM whose tail is current-limited, as 50 ns of integration requires, cannot also hold both outputs at
-the rails (design review, finding 19). Its first stage integrates vs - vdac on its own drains from the
-moment clkc rises. A copy of the first stage's tail current discharges 55 fF, and when that node falls, a
-sharp strobe switches on the latch's own tail, so the latch regenerates from the integrated difference and
-holds its outputs at the rails until reset.
-
-Simulation is slow. See the table of simulation cost below.
+from these transients. Channel runs use ngspice's default tolerances with KLU, trapezoidal integration and
+no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave the same code
+(doc/tolerance.md).
 
 The measurement code (endpoint fit and level placement, THD, strike moves, reading ngspice's output) and
 the logic's reset, first-frame, range-change and bias cases are tested by `make test`.
+
+## Simulation cost
+
+A whole-channel conversion is costly, because every Newton iteration evaluates the DAC's 1,310 transistors
+and the channel's matrix has about 10,600 equations. The table compares the first build with this one.
+Figures after are the CPU seconds of each three-frame run of the sweeps, divided by its three frames, read
+from the processes' own CPU time during the clean-clone run of .ci/run on commit e2f6b3a, with about eight
+to twenty ngspice runs sharing 8 cores. Figures before are those of the first build (commit f62460d) as
+recorded in the design review (finding 14).
+
+| Figure | Before | After |
+|---|---|---|
+| CPU of one conversion at tt beside the sign-off run (s) | 434 | 223 to 237 |
+| CPU of one conversion at ss_cold beside the sign-off run (s) | 471 | 217 to 231 |
+| CPU of one conversion at ff_hot beside the sign-off run (s) | not recorded | 211 to 221 |
+| Newton iterations of one conversion at tt | 20,013 | about 21,500 |
+| time points of one conversion at tt, rejected ones included | 4,636 (1,129 rejected) | about 4,800 (1,240 rejected) |
+| DAC transistors | 1,508 | 1,310 |
+
+The plan allows 150 s at tt and 200 s at any corner, so both stay on the open list. In one tt conversion
+with waveforms saved (a single frame outside sign-off, with the strobe delay at 80 fF instead of 55 fF), 24 % of the accepted time points fell within 12 ns
+of a rising clock edge, where the logic moves the DAC's row and column lines and the comparator resets, and
+16 % within 12 ns of a falling edge, where every column gate opens. Device bypass
+and ngspice's default trtol of 7 for circuits with XSPICE devices each cut the cost, and each moved the held
+value by 0.3 mV to 2 mV, so neither is used (doc/failures.md).
+
+## Comparator
+
+The specification names a StrongARM comparator. The core uses a double-tail comparator instead, because a
+StrongARM whose tail is current-limited, as 50 ns of integration requires, cannot also hold both outputs at
+the rails (design review, finding 19). Its first stage integrates vs - vdac on its own drains (dip, dim)
+from the moment clkc rises. A copy of the first stage's tail current discharges 55 fF, and when that node
+falls, a strobe with an edge of a few ns switches on the latch's own tail. The latch then regenerates from
+the integrated difference and holds its outputs at the rails until reset. Its outputs carry 100 fF each and
+its strobe is slowed on purpose, so that the simulator's time steps follow the regeneration; with sharper
+edges ngspice resolved the latch either way at the channel's tolerances.
+
+## Layout
+
+layout/core.py draws the core with klayout.db (`make layout` writes build/layout/core.gds; the GDS is never
+committed). C1 and C2 are a 4 x 4 common-centroid array of 1 pF MIM units inside a ring of dummies, and the
+comparator's input pair is interdigitated in a common-centroid order with equal drain areas. Every port is
+labelled on metal 3 in the top cell.
+
+![drawn core](doc/core_layout.png)
+
+`signoff run signoff/core.toml` judges the drawn core: DRC in KLayout and Magic, LVS against cells/core.spice,
+a capacitance-only extraction, and the hold bench on the extracted core at the three corners. The planted
+layout fault (one C1 unit wired to C2, tests/faults/c1_unit_on_c2.patch) must fail LVS. The whole-channel
+benches of signoff/coquina.toml still simulate the core's schematic, which has no estimated wire loads any
+more, until the extracted comparator meets its rows (signoff/pending).
+
+| Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit e2f6b3a) |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS | 79 devices and 9 ports match |
+| extraction, capacitance only | 1,106 fF of wiring, area 35,149 um2 |
+| hold bow after endpoint correction (limit 0.2 LSB) | 0.133 to 0.244 LSB over the three corners, missed at ff_hot |
+| planted fault, one C1 unit on C2 | caught by LVS |
 
 ## Layout of the repository
 
@@ -148,6 +218,8 @@ the logic's reset, first-frame, range-change and bias cases are tested by `make 
 | rtl/ | the SAR logic and its d_cosim wrapper |
 | benches/ | ngspice decks and the whole-channel command benches |
 | coquina/ | measurement code: endpoint fit and level placement, THD, strike moves, ngspice runs |
-| tests/ | pytest cases, the RTL bench, and inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the open list |
-| doc/ | the design review and the design failures |
+| layout/ | the klayout.db script that draws the core, and its plot |
+| scripts/ | the DAC generator, the README's results table, the CPU of conversions run side by side |
+| tests/ | pytest cases, the RTL bench, inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits and the open list |
+| doc/ | the design review, the design failures, the tolerance check and the plot of the drawn core |
