@@ -91,10 +91,11 @@ Two commands do all the set-up and work, from a clone on a machine of this proje
 | `make convert` | builds the logic's cosimulation library and runs one conversion of the whole channel at the typical corner (fine range, 20 mV in), and prints the code |
 | `bash .ci/run` | installs the Python packages, builds everything, runs the tests (`make test`) and `signoff run` on every configuration in signoff/ |
 
-`python3 benches/convert.py --range coarse --input-mv -300` converts another level. The project needs these
-tools, which this machine kind provides: ngspice 45 with d_cosim and KLU, Verilator 5, Icarus Verilog,
-GNU make and g++, Python 3.11 with the packages of requirements.txt, the SKY130 PDK under $PDK_ROOT, and
-`signoff`, the sign-off command. Only a sign-off whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+`python3 benches/convert.py --range coarse --input-mv -300 --corner ss_cold` converts another level at
+another corner. The project needs these tools, which this machine kind provides: ngspice 45 with d_cosim and
+KLU, Verilator 5, Icarus Verilog, GNU make and g++, Magic and Netgen (used by signoff for the drawn core),
+Python 3.11 with the packages of requirements.txt (klayout among them, which draws the core), the SKY130 PDK
+under $PDK_ROOT, and `signoff`, the sign-off command. Only a sign-off whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the open list.
 
 ## Ports
