@@ -156,9 +156,11 @@ def convert(run, folder, name, header, netlist, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     if not COSIM.is_file():
         raise ngspice.SimulationFailed(f"{COSIM} is missing: run make first")
-    link = folder / COSIM.name
-    if not link.exists():
-        os.symlink(COSIM, link)
+    # runs of one bench start together in one folder, so another may have made the link first
+    try:
+        os.symlink(COSIM, folder / COSIM.name)
+    except FileExistsError:
+        pass
     path = folder / f"{name}.sp"
     path.write_text(deck(run, header, netlist))
     figures = ngspice.run(path, figure_names(run), minutes=60)
