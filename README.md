@@ -134,8 +134,8 @@ configuration, signoff/core.toml, described under Layout.
 | dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
 
 The strike figures of the results table come from a run whose vs strikes were placed from a 20 mV fall of
-the comparator's dip node, reached 6 ns after the falling clock edge, before clkc rose. They are now placed from
-the core's own clock, as the pair starts to integrate (doc/failures.md).
+the comparator's dip node, reached 6 ns after the falling clock edge, before clkc rose. They are now placed
+from the core's own clock, as the pair starts to integrate (doc/failures.md).
 
 The hold, dac_error and comparator benches hold the three shares of the sweep's linearity budget (0.2, 0.5
 and 0.3 LSB). They run at tighter tolerances than the channel (reltol = 1e-5 and 1e-6), because a pedestal
@@ -171,11 +171,11 @@ recorded in the design review (finding 14).
 | DAC transistors | 1,508 | 1,310 |
 
 The plan allows 150 s at tt and 200 s at any corner, so both stay on the open list. In one tt conversion
-with waveforms saved (a single frame outside sign-off, with the strobe delay at 80 fF instead of 55 fF), 24 % of the accepted time points fell within 12 ns
-of a rising clock edge, where the logic moves the DAC's row and column lines and the comparator resets, and
-16 % within 12 ns of a falling edge, where every column gate opens. Device bypass
-and ngspice's default trtol of 7 for circuits with XSPICE devices each cut the cost, and each moved the held
-value by 0.3 mV to 2 mV, so neither is used (doc/failures.md).
+with waveforms saved (a single frame outside sign-off, with the strobe delay at 80 fF instead of 55 fF), 24
+% of the accepted time points fell within 12 ns of a rising clock edge, where the logic moves the DAC's row
+and column lines and the comparator resets, and 16 % within 12 ns of a falling edge, where every column gate
+opens. Device bypass and ngspice's default trtol of 7 for circuits with XSPICE devices each cut the cost,
+and each moved the held value by 0.3 mV to 2 mV, so neither is used (doc/failures.md).
 
 ## Comparator
 
