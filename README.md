@@ -171,11 +171,12 @@ recorded in the design review (finding 14).
 | DAC transistors | 1,508 | 1,310 |
 
 The plan allows 150 s at tt and 200 s at any corner, so both stay on the open list. In one tt conversion
-with waveforms saved (a single frame outside sign-off, with the strobe delay at 80 fF instead of 55 fF), 24
-% of the accepted time points fell within 12 ns of a rising clock edge, where the logic moves the DAC's row
-and column lines and the comparator resets, and 16 % within 12 ns of a falling edge, where every column gate
-opens. Device bypass and ngspice's default trtol of 7 for circuits with XSPICE devices each cut the cost,
-and each moved the held value by 0.3 mV to 2 mV, so neither is used (doc/failures.md).
+with waveforms saved (a single frame outside sign-off, with the strobe delay at 80 fF instead of 55 fF), 24%
+of the accepted time points fell within 12 ns of a rising clock edge, where the logic moves the DAC's row
+and column lines and the comparator resets, and 16% within 12 ns of a falling edge, where every column gate
+opens. Device bypass, and ngspice's usual trtol of 7 in place of the 1 that it sets for circuits with XSPICE
+devices, each cut the cost, and each moved the held value by 0.3 mV to 2 mV, so neither is used
+(doc/failures.md).
 
 ## Comparator
 
