@@ -107,7 +107,7 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - serious
      - budget measured with eight conversions at once (150 s at tt, 200 s at any corner); bypass,
        the default truncation tolerance and fewer edges
-     - CPU table in the README (scripts/conversion_cpu.py); conversion_cpu and ci_time in
+     - CPU table in the README, from the sign-off run; conversion_cpu and ci_time in
        signoff/pending while over
    * - 15
      - At ff_hot the fine sweep lost whole codes (200 to 369 off) in second and third frames,

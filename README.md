@@ -221,7 +221,7 @@ more, until the extracted comparator meets its rows (signoff/pending).
 | benches/ | ngspice decks and the whole-channel command benches |
 | coquina/ | measurement code: endpoint fit and level placement, THD, strike moves, ngspice runs |
 | layout/ | the klayout.db script that draws the core, and its plot |
-| scripts/ | the DAC generator, the README's results table, the CPU of conversions run side by side |
+| scripts/ | the DAC generator, the README's results table |
 | tests/ | pytest cases, the RTL bench, inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open list |
 | doc/ | the design review, the design failures, the tolerance check and the plot of the drawn core |
