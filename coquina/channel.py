@@ -6,6 +6,7 @@ frame's track phase begins.
 """
 
 import dataclasses
+import math
 import os
 import pathlib
 
@@ -28,6 +29,11 @@ OPTIONS = ".options klu acct"
 STRIKE_CHARGE = 20.74e-15
 STRIKE_RISE = 5e-12
 STRIKE_FALL = 100e-12
+# pwl corners of the strike, from its start; ngspice steps onto every corner of a pwl source, while its exp
+# source set no step, so a 100 ps pulse inside a step of nanoseconds was counted as nothing or as many times its
+# charge, depending on where the steps fell
+STRIKE_POINTS = (0, 2.5e-12, 5e-12, 10e-12, 15e-12, 25e-12, 40e-12, 60e-12, 90e-12, 130e-12, 180e-12, 250e-12,
+                 350e-12, 500e-12, 700e-12, 1e-9)
 
 CYCLE = 2.5e-6
 SAMPLE_CYCLE = 6
@@ -62,9 +68,17 @@ class Strike:
     time: float
     charge: float = STRIKE_CHARGE
 
+    def points(self):
+        """(time, current) corners of the double exponential, scaled so that their trapezoids hold the charge."""
+        shape = [math.exp(-offset / STRIKE_FALL) - math.exp(-offset / STRIKE_RISE) for offset in STRIKE_POINTS[:-1]]
+        shape.append(0.0)
+        area = sum((later - early) * (first + second) / 2
+                   for early, later, first, second in zip(STRIKE_POINTS, STRIKE_POINTS[1:], shape, shape[1:]))
+        return [(self.time + offset, self.charge * value / area) for offset, value in zip(STRIKE_POINTS, shape)]
+
     def line(self, name):
-        peak = self.charge / (STRIKE_FALL - STRIKE_RISE)
-        return f"i{name} 0 {self.node} exp(0 {peak:.6g} {self.time:.9g} {STRIKE_RISE:g} {self.time:.9g} {STRIKE_FALL:g})"
+        corners = " ".join(f"{time:.12g} {current:.6g}" for time, current in self.points())
+        return f"i{name} 0 {self.node} pwl(0 0 {corners})"
 
 
 @dataclasses.dataclass(frozen=True)

@@ -38,13 +38,28 @@ def test_missing_and_garbled_values_fail():
         ngspice.values("code0_f0 = 1.8e\n", ["code0_f0"])
 
 
+def strike_points(line):
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
 def test_strike_charge_is_the_specified_one():
     hit = channel.Strike("xdut.xcore.vs", 1e-6)
-    peak = float(hit.line("strike0").split("exp(")[1].split()[1])
-    assert peak * (channel.STRIKE_FALL - channel.STRIKE_RISE) == pytest.approx(20.74e-15, rel=1e-4)
-    negative = channel.Strike("n", 1e-6, -channel.STRIKE_CHARGE).line("strike1")
-    assert float(negative.split("exp(")[1].split()[1]) == pytest.approx(-peak)
+    points = strike_points(hit.line("strike0"))
+    charge = sum((later - early) * (first + second) / 2 for (early, first), (later, second) in zip(points, points[1:]))
+    assert charge == pytest.approx(20.74e-15, rel=1e-3)
     assert hit.line("strike0").startswith("istrike0 0 xdut.xcore.vs ")
+
+
+def test_strike_rises_in_picoseconds_and_has_a_sign():
+    points = strike_points(channel.Strike("n", 1e-6).line("strike0"))
+    peak_time, peak = max(points, key=lambda point: point[1])
+    assert 1e-6 < peak_time < 1e-6 + 30e-12
+    # double exponential of 5 ps and 100 ps peaks at 0.81 of charge / (100 ps - 5 ps), 15.8 ps from its start
+    assert peak == pytest.approx(0.81 * 20.74e-15 / 95e-12, rel=0.05)
+    assert points[-1][1] == 0.0 and points[1] == (1e-6, 0.0)
+    negative = strike_points(channel.Strike("n", 1e-6, -channel.STRIKE_CHARGE).line("strike1"))
+    assert [current for _, current in negative] == pytest.approx([-current for _, current in points])
 
 
 def test_bridge_steps_at_each_publish():
