@@ -56,7 +56,7 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | `.options bypass=1` in channel runs moved the held value by 0.3 mV. | Bypassed devices keep their old charge. | No bypass in channel runs. |
 | With `method=gear` a 20 mV fine-range input converted to 960 instead of about 667. | Not found. Trapezoidal integration gives the expected code, and loose tolerances (reltol = 3e-3) moved it by 12 codes. | Channel runs keep trapezoidal integration and the default tolerances. |
 | The strike bench placed its vs strikes about 200 ns before the bit 9 and bit 0 comparisons began (clean-clone run of commit e2f6b3a). | They were timed from a 20 mV fall of the comparator's dip node, which that node reached 6 ns after the falling clock edge. | Conduction is timed by the core's own clock, which releases the pair's drains. |
-| A positive strike on C2 mid-conversion at tt moved the code by 18 LSB, and a negative vs strike at ss_cold by 6 LSB, both in the third frame of a run (clean-clone run of commit e2f6b3a). With the vs strikes timed from the core's clock (strike bench of commit 9216468 outside sign-off), a negative vs strike as the pair starts to conduct in the bit 9 comparison moved the code at ss_cold by 18 LSB, again in a third frame, and ff_hot moved by 2 LSB at most. | Not found yet. | None yet; the strike row stays open. |
+| A positive strike on C2 mid-conversion at tt moved the code by 18 LSB, and a negative vs strike at ss_cold by 6 LSB, both in the third frame of a run (clean-clone run of commit e2f6b3a). With the vs strikes timed from the core's clock (strike bench of commit 9216468 outside sign-off), a vs strike moved the code by 21 LSB at tt and 18 LSB at ss_cold, and a vdac strike by 4 LSB at tt. Each moved code sat where the held value would be after about 14 times the strike's charge. | The strike was an ngspice exp source of 100 ps, which sets no time step of its own. Inside a step of nanoseconds it was sampled at a few points, so the trapezoidal rule counted its charge as nothing or as many times its value, depending on where the steps fell. A 16 pF test node moved by 0 mV with the channel's step limit and by the expected 1.2 mV with a 1 ns limit. | The strike is a pwl source with 16 corners on the same double exponential, scaled so that its trapezoids hold exactly 20.74 fC, and ngspice steps onto every corner. Strike bench at tt on the schematic (`signoff sim`, commit 30e9e06): 1 LSB at most, vdac 0, quiet 0. |
 | A strike run at tt and at ss_cold, outside sign-off, lost its first reference run. | Both reference runs start together in a fresh folder, and both tried to make the link to the logic library there. | A link that already exists is left as it is. |
 
 ## DAC
