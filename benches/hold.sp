@@ -2,13 +2,23 @@ hold pedestal of the core over level and over the ten bit cycles
 .param vdd=1.8
 .param level=0.9
 .param tsample=1u delay=150n edge=3n period=2.5u
+.include ../cells/pga.spice
+.include ../cells/opamp.spice
+.include ../cells/pga_net.spice
 .include ../cells/core.spice
 
 vsup vdd 0 {vdd}
 
-* the pga output seen through 1 kohm, the value every core bench uses, so figures compare across benches
-vsrc src 0 {level}
-rsrc src vin 1k
+* driven by the pga at gain 1 from the 1 kohm bridge arms, whose gain is about 0.99
+* its output impedance at the switch edges sets how the half switches' charge divides, which an ideal source
+* through 1 kohm got wrong by 0.5 lsb of bow at ff_hot
+vcm vcm 0 0.9
+vbridgep bridgep 0 {0.9+(level-0.9)/0.99/2}
+vbridgen bridgen 0 {0.9-(level-0.9)/0.99/2}
+rbridgep bridgep inp 1k
+rbridgen bridgen inn 1k
+ibias vdd ibias 1u
+xpga inp inn vcm vin 0 ibias bias_ok vdd 0 pga
 
 * dac tap near the level, about 7 kohm onto 16 pf, through one column gate
 * vdac sits 5 mv above vs so the comparator decides the same way every cycle and never stalls

@@ -20,6 +20,9 @@ xm4 x1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 xm6 out x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=82.32 ps=82.32
 * 24 uA sinks the feedback leg and pulls 16 pF down by 1 V in under 1 us
 xm7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=24 ad=13.92 as=13.92 pd=54.96 ps=54.96
+* about 4 pf on the output holds it while the half switches open at sampling. Without it the loop's output
+* impedance at their edge sent more of their charge onto c1 and c2, and the held value bowed by 0.57 lsb at ff_hot
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * compensation
 * rz of about 18 kohm puts the zero in the left half plane near the output pole, which
