@@ -119,7 +119,9 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - The held value bows with level: about 0.7 LSB after endpoint correction at ff_hot against a
        share of 0.2.
      - serious
-     - linearity budget by block
+     - linearity budget by block; the hold bench is driven by the PGA itself, whose output
+       impedance at the switch edges had put 0.57 LSB of bow at ff_hot that a 1 kOhm source did not
+       show, and the op-amp output carries 4 pF
      - bench hold (row hold_pedestal_bow) at every corner; the sweeps
    * - 17
      - With the column gates open during each comparison, vdac read -1.7, +0.8 and +3.1 mV against

@@ -43,6 +43,7 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The held network lost about 220 pA at ff_hot, so the held value fell 0.34 mV over nine bit cycles. | n+ junctions to the substrate leak about 100 times more a square micron than p+ junctions to the well at 125 C. | An off pfet_01v8_lvt of 34 um on top1 and on top2, which is bare p+ diffusion, and the outer fingers of the Ø0 pmos on vs: -7 to +7 pA over 0.4 V to 1.4 V. |
 | The hold bench showed 0.1 to 0.15 mV of drift at reltol = 1e-4 that did not come from the switches. | Each comparator firing left 10 to 20 uV on vs at that tolerance. | The hold bench runs at reltol = 1e-5, where a firing leaves 4 to 8 uV. |
 | The held value bowed 0.26 LSB at ff_hot. | Ø0's level-dependent channel charge landed on the isolated vs. | Ø0's buffers have l = 1 um, so its edges are slow and most of that charge drains back to vin: 0.11 LSB. |
+| The coarse sweep at ff_hot converted its end levels 1 to 2 LSB inside the line of its inner levels (code_error_coarse 2 LSB, clean-clone run of commit e2f6b3a), while the hold, dac_error and comparator benches summed to about 0.4 LSB. | In single conversions with waveforms saved (ff_hot, gain 1), the held value stood +0.12, +1.05 and +0.84 mV above vpga at 0.47, 0.90 and 1.33 V, a bow of about 0.6 LSB. The hold bench fed vin through 1 kOhm from an ideal source, but at the half switches' opening edge the PGA's closed-loop output impedance is far higher, so more of their channel charge went onto C1 and C2. The hold bench driven by the PGA itself gave the channel's figures and a bow of 0.57 LSB. | The hold bench is driven by the PGA at gain 1 from the bridge arms, and the op-amp's output carries about 4 pF of MIM, which takes the switches' charge at their edge: 0.083 to 0.108 LSB of bow over the three corners on the schematic (`signoff sim ... hold`, commit 3ae1c7f), and phase margin at least 66.8 degrees. |
 
 ## Whole-channel simulation
 
