@@ -6,7 +6,7 @@ NGSPICE_SRC ?= $(abspath $(dir $(shell readlink -f $(shell command -v ngspice)))
 COSIM       := build/cosim
 RTL         := rtl/sar_cosim.sv rtl/sar.sv
 
-.PHONY: all cosim convert test signoff layout layout_plot clean
+.PHONY: all cosim convert test signoff crossed layout layout_plot clean
 
 all: cosim layout
 
@@ -33,6 +33,16 @@ test: cosim
 
 signoff: cosim
 	signoff run signoff/coquina.toml
+
+# block benches at the crossed corners, outside CI; the core benches go last
+CROSSINGS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ff_rc_high ss_rc_low
+BENCHES   ?= pga_loop opamp_cm pga_settle pga_thd phase dac_path dac_settle dac_error switch hold comparator
+
+# two ngspice runs at once at most, because the machine is shared
+crossed:
+	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	    xargs -n 2 -P 2 scripts/crossed_run.sh
+	$(PYTHON) scripts/crossed_table.py crossed/coquina.toml build/crossed/logs doc/crossed_corners.md
 
 # klayout.db and klayout.lay come with the python in PYTHON_EXE
 layout:
