@@ -124,18 +124,14 @@ configuration, signoff/core.toml, described under Layout.
 | Bench | Kind | Measures |
 |---|---|---|
 | sweep_fine, sweep_coarse | command | 8-level DC sweep of the whole channel: the end levels at ±0.875 of full scale, then six levels at code centres of the line through the end codes; code error after endpoint correction, offset |
-| strike | command | 20.74 fC strikes (5 ps rise, 100 ps fall) near codes 515 and 508, each frame against an unstruck frame of its level at the same position in its run: C1 after sampling, C2 mid-conversion, vs as the comparator's pair starts to conduct in the bit 9 comparison and 20 ns and 50 ns later, vs 20 ns into the bit 0 comparison, vdac in the bit 9 comparison, and a frame struck by nothing |
+| strike | command | 20.74 fC strikes (a pwl source on a double exponential of 5 ps rise and 100 ps fall, so that ngspice steps onto it) near codes 515 and 508, each frame against an unstruck frame of its level at the same position in its run: C1 after sampling, C2 mid-conversion, vs as the comparator's pair starts to conduct in the bit 9 comparison and 20 ns and 50 ns later, vs 20 ns into the bit 0 comparison, vdac in the bit 9 comparison, and a frame struck by nothing |
 | nobias | deck | the whole channel with ibias at 0: valid stays low |
 | power | deck | supply and reference power over the second frame |
 | pga_thd, pga_loop, opamp_cm, pga_settle | deck | PGA distortion at both gains with the core tracking, loop phase margin by Middlebrook's injection, op-amp gain over input common mode, settling onto a held charge |
 | switch, phase | deck | switch on-resistance and leakage, phase delays |
 | comparator | deck | trip point by a successive-approximation search at seven levels from 0.4 V to 1.4 V with vdac held on 16 pF, then decisions at 0.25 LSB either side: decision and integration time, held outputs, wrong decisions, kickback, trip-point bow after endpoint correction |
-| hold | deck | the core alone at nine levels: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
+| hold | deck | the core driven by the PGA at gain 1, at nine levels: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
 | dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
-
-The strike figures of the results table come from a run whose vs strikes were placed from a 20 mV fall of
-the comparator's dip node, reached 6 ns after the falling clock edge, before clkc rose. They are now placed
-from the core's own clock, as the pair starts to integrate (doc/failures.md).
 
 The hold, dac_error and comparator benches hold the three shares of the sweep's linearity budget (0.2, 0.5
 and 0.3 LSB). They run at tighter tolerances than the channel (reltol = 1e-5 and 1e-6), because a pedestal
@@ -148,6 +144,10 @@ the analog blocks through bridges with 5 ns edges that drive inverters inside ea
 from these transients. Channel runs use ngspice's default tolerances with KLU, trapezoidal integration and
 no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave the same code
 (doc/tolerance.md).
+
+Each block's bench was also run once, outside CI, at eight corners that cross process, supply,
+temperature and the resistor and capacitor corner (`make crossed`, configuration crossed/coquina.toml).
+doc/crossed_corners.md has the table; the rows missed there are on the open list.
 
 The measurement code (endpoint fit and level placement, THD, strike moves, reading ngspice's output) and
 the logic's reset, first-frame, range-change and bias cases are tested by `make test`.
