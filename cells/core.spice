@@ -10,12 +10,6 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends core_nand
 
-* two fingers share the drain on the held side (b), which halves the junction that leaks onto it
-.subckt core_tgate a b on onb vdd vss wn=10 wp=10 lp=0.35
-xn b on a vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=2 ad={wn*0.145} as={wn*0.29} pd={wn+0.58} ps={2*wn+1.16}
-xp b onb a vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf=2 ad={wp*0.145} as={wp*0.29} pd={wp+0.58} ps={2*wp+1.16}
-.ends core_tgate
-
 * the nmos drain junction and the pmos subthreshold current set the leakage onto vs at ff_hot, so the nmos stays narrow and the pmos is long
 * the pmos turns its outer fingers to vs, so their p+ junction offsets the n+ one there
 .subckt core_sample vin vs on onb vdd vss
@@ -25,10 +19,12 @@ xp vin onb vs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=2
 
 * the nmos is narrowed because its channel charge, lost to vin at sampling, bends the held value at ff_hot
 * at ff_hot n+ to substrate leaks about 20 pa per um2 and 4.6 pa per um of edge, p+ to nwell 0.2 and 1.3,
-* so the held network lost about 220 pa, and the off pmos on top is bare p+ diffusion sized to return it
-.subckt core_half top vs on onb vdd vss wd=34
-xsw top vs on onb vdd vss core_tgate wn=7.5 wp=10
-xdm top vdd top vdd sky130_fd_pr__pfet_01v8_lvt w={wd} l=0.35 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}
+* so the held network lost about 220 pa, and the pmos's first column on top runs on as a bare p+ strip
+* (19.86 um2 and 137.16 um of edge, counted in its as and ps) whose junction returns it
+* both devices share their drain on vs between two fingers, which halves the junction that leaks onto it
+.subckt core_half top vs on onb vdd vss
+xn vs on top vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
+xp vs onb top vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=22.76 pd=10.58 ps=158.32
 .ends core_half
 
 .subckt core vin vdac ph0 ph1 ph2 clkc cmp vdd vss
@@ -78,9 +74,9 @@ xinm dim vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 
 xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrm dim clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 32 ff a side sets the integration time with the tail current
-xcip dip vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcim dim vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* 8 ff a side, because the drawn dip and dim carry about 55 ff of wiring, and with it they set the integration time
+xcip dip vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcim dim vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * tail bias, about 0.7 ua here and 0.5 ua in the tail at tt
 xbref bias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -88,11 +84,12 @@ xbdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 
 * latch strobe after the integration window
 * a latch released gradually by the fall of dip and dim passes through a weakly regenerative state that small inputs stall for microseconds, so its tail is switched on by a sharp edge instead
-* a copy of the tail current discharges about 55 ff, so the window tracks the integration over corners
+* a copy of the tail current discharges about 65 ff, so the window tracks the integration over corners
+* its cap is 18 ff, because the drawn dly carries about 45 ff of wiring
 xdr dly clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn dly bias dmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xds dmid clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xdi dly strobe vdd vss core_inv
 * the strobe edge is slowed to a few ns on 100 ff, which keeps transient steps short while the latch regenerates
 xdb strobe strobeb vdd vss core_inv len=1

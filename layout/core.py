@@ -10,7 +10,7 @@ PHASE0_L = 1.0
 NAND_W = 0.84
 SAMPLE_N, SAMPLE_P, SAMPLE_LP = 10.0, 20.0, 0.5
 HALF_N, HALF_P, HALF_LP = 7.5, 10.0, 0.35
-BALANCE_W, BALANCE_L = 34.0, 0.35
+BALANCE_EDGE = 137.16
 PAIR_W, PAIR_L, PAIR_FINGERS = 60.0, 1.0, 8
 TAIL_W, TAIL_L = 2.0, 1.0
 RESET_W = 0.42
@@ -24,8 +24,8 @@ LATCH_TAIL_W = 2.0
 LATCH_P_W, LATCH_N_W = 1.0, 0.42
 HOLD_W = 0.42
 UNIT_SIDE = 22.2
-INTEGRATOR_SIDE = 4.0
-DELAY_SIDE = 5.0
+INTEGRATOR_SIDE = 2.0
+DELAY_SIDE = 3.0
 STROBE_SIDE = 7.0
 LATCH_LOAD_SIDE = 7.0
 
@@ -61,7 +61,6 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
 layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-turn = None
 
 
 def nm(value):
@@ -69,8 +68,6 @@ def nm(value):
 
 
 def rect(layer, x1, y1, x2, y2):
-    if turn:
-        (x1, y1), (x2, y2) = turn(x1, y1), turn(x2, y2)
     top.shapes(layer_index[layer]).insert(
         db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
@@ -93,8 +90,6 @@ drops = []
 
 
 def stub(net, x, y):
-    if turn:
-        x, y = turn(x, y)
     stubs.append((net, x, y))
 
 
@@ -183,14 +178,6 @@ class Row:
         self.x = right + DEVICE_GAP
 
 
-def lying(x, y, width, length, net, gate):
-    # a single finger drawn standing, with x and y swapped, so it lies along x from (x, y)
-    global turn
-    turn = lambda u, v: (x + v, y + u)
-    mos(0, width, length, [net, net], [gate])
-    turn = None
-
-
 def tap_strip(x1, x2, net, implant):
     y1, y2 = TAP_Y
     rect("tap", x1, y1, x2, y2)
@@ -242,32 +229,49 @@ pmos.x += 0.5
 
 # switches
 pmos.add(SAMPLE_P, SAMPLE_LP, "vin", "ph0b", "vs", lvt=True, fingers=2)
-pmos.add(HALF_P, HALF_LP, "vs", "ph1b", "top1", lvt=True, fingers=2)
-pmos.add(HALF_P, HALF_LP, "vs", "ph2b", "top2", lvt=True, fingers=2)
+half_x = []
+for phase, held in (("ph1b", "top1"), ("ph2b", "top2")):
+    half_x.append(pmos.x)
+    pmos.add(HALF_P, HALF_LP, "vs", phase, held, lvt=True, fingers=2)
 p_end = pmos.x
 
+# balance strips of top1 and top2
+# the first column of each half switch pmos runs on below the row as a bare p+ strip, folded under the tap,
+# whose junction edge returns the n+ leakage of the held network at ff_hot. It stays one diffusion with
+# the column, because magic gives a drain and source on one net the whole node's diffusion a second time.
+STRIP_W = 0.29
+STRIP_PITCH = 0.8
+STRIP_REACH = 33.0
+strip_bottom = 0.0
+for k, x in enumerate(half_x):
+    upper = TAP_Y[0] - 0.4 - 2 * k * STRIP_PITCH
+    lower = upper - STRIP_PITCH
+    left = x - STRIP_REACH
+    drop = (x - 0.1, upper - STRIP_W, x - 0.1 + STRIP_W, 0.0)
+    legs = [drop, (left, upper - STRIP_W, drop[2], upper), (left, lower - STRIP_W, left + STRIP_W, upper)]
+
+    # the lower leg's length sets the added edge
+    column = db.Region(db.Box(nm(x), 0, nm(x + SD), nm(HALF_P / 2)))
+    shape = column + db.Region([db.Box(*(nm(v) for v in leg)) for leg in legs])
+    added = (shape.merged().perimeter() - column.perimeter()) / 1000
+    length = STRIP_W + (BALANCE_EDGE - added) / 2
+    legs.append((left, lower - STRIP_W, left + length, lower))
+    for leg in legs:
+        rect("diff", *leg)
+    strip_bottom = lower - STRIP_W
+strip_left = min(half_x) - STRIP_REACH
+rect("psdm", strip_left - 0.125, strip_bottom - 0.125, p_end, TAP_Y[0] - 0.4 + 0.125)
+
 # taps, implant and well
-tap_strip(p_start, p_end, "vdd", "nsdm")
+tap_strip(p_start, half_x[0] - 0.6, "vdd", "nsdm")
 rect("psdm", p_start - 0.2, -0.3, p_end, pmos.height + 0.3)
+rect("psdm", half_x[0] - 0.3, TAP_Y[0] - 0.4, p_end, 0.0)
 rect("nwell", p_start - 1.0, TAP_Y[0] - 0.4, p_end + 0.3, pmos.height + 1.0)
+rect("nwell", strip_left - 0.5, strip_bottom - 0.5, p_end + 0.3, TAP_Y[0] - 0.4)
 lvt_cover(pmos)
 
-# balance diffusions of top1 and top2, lying under the tap strip with their stubs between the groups
-# each is one finger, so its p+ area and edge are those of the schematic
-BALANCE_STEP = 1.5
-balance_x = p_end + 0.6 - (BALANCE_W - 0.16)
-balance_y = TAP_Y[0] - 2.35
-balance_low = balance_y - 2.4
-lying(balance_x, balance_y, BALANCE_W, BALANCE_L, "top1", "vdd")
-lying(balance_x + BALANCE_STEP, balance_low, BALANCE_W, BALANCE_L, "top2", "vdd")
-balance_right = balance_x + BALANCE_STEP + BALANCE_W
-balance_top = balance_y + 2 * SD + BALANCE_L
-rect("psdm", balance_x - 0.125, balance_low - 0.125, balance_right + 0.125, balance_top + 0.125)
-rect("lvtn", balance_x - 0.2, balance_low - 0.2, balance_right + 0.2, balance_top + 0.2)
-rect("nwell", balance_x - 0.5, balance_low - 0.5, balance_right + 0.3, TAP_Y[0] - 0.3)
-
 # nmos group
-n_start = p_end + 3.0 + 2 * BALANCE_STEP
+n_start = p_end + 6.0
 nmos = Row(n_start)
 
 # switches
@@ -335,7 +339,16 @@ net_order = ports + [net for net in net_order if net not in ports]
 inputs = ["vin", "vdac", "vs"]
 held = ["shield", "top1", "top2"]
 shielded = ["shield", "dip", "vss", "dim", "shield"]
-rows = inputs + [net for net in net_order if net not in inputs + held + shielded] + held + shielded
+
+# the slow sampling switch gates get a shield or a quiet net on each side, because beside each other and beside
+# ph1b and outp their wiring bent the edge that opens the switch and bowed the held value at ff_hot
+# bias sits between vdd and a shield, outp and outm are kept apart, since their coupling counts twice against
+# regeneration, and dly lies between shields, away from its own inverter's output
+middle = ["ph0", "ph1", "ph2", "clkc", "cmp", "shield", "ph0n", "shield", "ph0b", "vdd", "bias", "shield", "ph1b",
+          "ph1n", "ph2b", "ph2n", "clk", "clkb", "cmpb", "set_mid", "setb", "reset_mid", "resetb", "dmid", "shield",
+          "dly", "shield", "strobe", "strobeb", "tail", "top", "outp", "shield", "outm"]
+middle += [net for net in net_order if net not in inputs + held + shielded + middle]
+rows = inputs + middle + held + shielded
 track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net != "shield"}
 shield_y = [row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net == "shield"]
 channel_top = row_top + len(rows) * TRACK_PITCH
