@@ -18,13 +18,14 @@ xp vin onb vs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=2
 .ends core_sample
 
 * the nmos is narrowed because its channel charge, lost to vin at sampling, bends the held value at ff_hot
-* at ff_hot n+ to substrate leaks about 20 pa per um2 and 4.6 pa per um of edge, p+ to nwell 0.2 and 1.3,
-* so the held network lost about 220 pa, and the pmos's first column on top runs on as a bare p+ strip
-* (19.86 um2 and 137.16 um of edge, counted in its as and ps) whose junction returns it
-* both devices share their drain on vs between two fingers, which halves the junction that leaks onto it
+* both switch devices share their drain on vs between two fingers, which halves the junction that leaks onto it
+* at ff_hot the n+ junctions drain about 220 pa from the held network, which xdm, held off, returns from the nwell,
+* mostly as gidl under its gate edges
+* xdm has its drain on top and its source on vs, both on the held network, so magic counts each diffusion once
 .subckt core_half top vs on onb vdd vss
 xn vs on top vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
-xp vs onb top vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=22.76 pd=10.58 ps=158.32
+xp vs onb top vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdm top vdd vs vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58
 .ends core_half
 
 .subckt core vin vdac ph0 ph1 ph2 clkc cmp vdd vss

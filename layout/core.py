@@ -10,7 +10,7 @@ PHASE0_L = 1.0
 NAND_W = 0.84
 SAMPLE_N, SAMPLE_P, SAMPLE_LP = 10.0, 20.0, 0.5
 HALF_N, HALF_P, HALF_LP = 7.5, 10.0, 0.35
-BALANCE_EDGE = 137.16
+BALANCE_W, BALANCE_L = 34.0, 0.35
 PAIR_W, PAIR_L, PAIR_FINGERS = 60.0, 1.0, 8
 TAIL_W, TAIL_L = 2.0, 1.0
 RESET_W = 0.42
@@ -229,46 +229,53 @@ pmos.x += 0.5
 
 # switches
 pmos.add(SAMPLE_P, SAMPLE_LP, "vin", "ph0b", "vs", lvt=True, fingers=2)
-half_x = []
-for phase, held in (("ph1b", "top1"), ("ph2b", "top2")):
-    half_x.append(pmos.x)
-    pmos.add(HALF_P, HALF_LP, "vs", phase, held, lvt=True, fingers=2)
+pmos.add(HALF_P, HALF_LP, "vs", "ph1b", "top1", lvt=True, fingers=2)
+pmos.add(HALF_P, HALF_LP, "vs", "ph2b", "top2", lvt=True, fingers=2)
 p_end = pmos.x
 
-# balance strips of top1 and top2
-# the first column of each half switch pmos runs on below the row as a bare p+ strip, folded under the tap,
-# whose junction edge returns the n+ leakage of the held network at ff_hot. It stays one diffusion with
-# the column, because magic gives a drain and source on one net the whole node's diffusion a second time.
-STRIP_W = 0.29
-STRIP_PITCH = 0.8
-STRIP_REACH = 33.0
-strip_bottom = 0.0
-for k, x in enumerate(half_x):
-    upper = TAP_Y[0] - 0.4 - 2 * k * STRIP_PITCH
-    lower = upper - STRIP_PITCH
-    left = x - STRIP_REACH
-    drop = (x - 0.1, upper - STRIP_W, x - 0.1 + STRIP_W, 0.0)
-    legs = [drop, (left, upper - STRIP_W, drop[2], upper), (left, lower - STRIP_W, left + STRIP_W, upper)]
-
-    # the lower leg's length sets the added edge
-    column = db.Region(db.Box(nm(x), 0, nm(x + SD), nm(HALF_P / 2)))
-    shape = column + db.Region([db.Box(*(nm(v) for v in leg)) for leg in legs])
-    added = (shape.merged().perimeter() - column.perimeter()) / 1000
-    length = STRIP_W + (BALANCE_EDGE - added) / 2
-    legs.append((left, lower - STRIP_W, left + length, lower))
-    for leg in legs:
-        rect("diff", *leg)
-    strip_bottom = lower - STRIP_W
-strip_left = min(half_x) - STRIP_REACH
-rect("psdm", strip_left - 0.125, strip_bottom - 0.125, p_end, TAP_Y[0] - 0.4 + 0.125)
-
 # taps, implant and well
-tap_strip(p_start, half_x[0] - 0.6, "vdd", "nsdm")
+tap_strip(p_start, p_end, "vdd", "nsdm")
 rect("psdm", p_start - 0.2, -0.3, p_end, pmos.height + 0.3)
-rect("psdm", half_x[0] - 0.3, TAP_Y[0] - 0.4, p_end, 0.0)
 rect("nwell", p_start - 1.0, TAP_Y[0] - 0.4, p_end + 0.3, pmos.height + 1.0)
-rect("nwell", strip_left - 0.5, strip_bottom - 0.5, p_end + 0.3, TAP_Y[0] - 0.4)
 lvt_cover(pmos)
+
+
+def lying_pmos(x_right, y_top, width, length, drain, gate, source):
+    x_left = x_right - width
+    y_gate = y_top - SD - length
+    rect("diff", x_left, y_gate - SD, x_right, y_top)
+    rect("poly", x_left - 0.13, y_gate, x_right + GATE_REACH + 0.135, y_gate + length)
+    gate_contact(x_right + GATE_REACH, y_gate + length / 2)
+    stub(gate, x_right + GATE_REACH, y_gate + length / 2)
+
+    # each column's stub rises at its own x, between the groups
+    for k, (net, y) in enumerate(((source, y_top - SD / 2), (drain, y_gate - SD / 2))):
+        licons = cuts(x_left, x_right, 0.17, 0.17, 0.06)
+        for x in licons:
+            square("licon", x, y, 0.17)
+        rect("li", licons[0] - 0.165, y - 0.085, licons[-1] + 0.165, y + 0.085)
+        for x in cuts(licons[0] - 0.085, licons[-1] + 0.085, 0.17, 0.19, 0):
+            square("mcon", x, y, 0.17)
+        rect("met1", x_left, y - 0.13, x_right, y + 0.13)
+        x_via = x_right - 0.16 - 0.7 * k
+        square("via1", x_via, y, 0.15)
+        stub(net, x_via, y)
+    return x_left, y_gate - SD
+
+
+# balance devices of top1 and top2, lying under the tap strip with their stubs between the groups
+# each is one finger, so its area and edge are those of the schematic
+# the source goes to vs, not to top, because magic counts a diffusion twice when drain and source share a net
+BALANCE_STEP = 2.0
+balance_right = p_end + 1.0
+balance_top = TAP_Y[0] - 0.75
+balance_left, _ = lying_pmos(balance_right, balance_top, BALANCE_W, BALANCE_L, "top1", "vdd", "vs")
+_, balance_bottom = lying_pmos(balance_right + BALANCE_STEP, balance_top - 1.4, BALANCE_W, BALANCE_L,
+                               "top2", "vdd", "vs")
+balance_right += BALANCE_STEP
+rect("psdm", balance_left - 0.125, balance_bottom - 0.125, balance_right + 0.125, balance_top + 0.125)
+rect("lvtn", balance_left - 0.2, balance_bottom - 0.2, balance_right + 0.2, balance_top + 0.2)
+rect("nwell", balance_left - 0.5, balance_bottom - 0.5, balance_right + 0.8, TAP_Y[0] - 0.4)
 
 # nmos group
 n_start = p_end + 6.0
