@@ -24,8 +24,8 @@ LATCH_TAIL_W = 2.0
 LATCH_P_W, LATCH_N_W = 1.0, 0.42
 HOLD_W = 0.42
 UNIT_SIDE = 22.2
-INTEGRATOR_SIDE = 4.0
-DELAY_SIDE = 5.0
+INTEGRATOR_SIDE = 2.0
+DELAY_SIDE = 3.0
 STROBE_SIDE = 7.0
 LATCH_LOAD_SIDE = 7.0
 
@@ -61,7 +61,6 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
 layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-turn = None
 
 
 def nm(value):
@@ -69,8 +68,6 @@ def nm(value):
 
 
 def rect(layer, x1, y1, x2, y2):
-    if turn:
-        (x1, y1), (x2, y2) = turn(x1, y1), turn(x2, y2)
     top.shapes(layer_index[layer]).insert(
         db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
@@ -93,8 +90,6 @@ drops = []
 
 
 def stub(net, x, y):
-    if turn:
-        x, y = turn(x, y)
     stubs.append((net, x, y))
 
 
@@ -183,14 +178,6 @@ class Row:
         self.x = right + DEVICE_GAP
 
 
-def lying(x, y, width, length, net, gate):
-    # a single finger drawn standing, with x and y swapped, so it lies along x from (x, y)
-    global turn
-    turn = lambda u, v: (x + v, y + u)
-    mos(0, width, length, [net, net], [gate])
-    turn = None
-
-
 def tap_strip(x1, x2, net, implant):
     y1, y2 = TAP_Y
     rect("tap", x1, y1, x2, y2)
@@ -252,22 +239,46 @@ rect("psdm", p_start - 0.2, -0.3, p_end, pmos.height + 0.3)
 rect("nwell", p_start - 1.0, TAP_Y[0] - 0.4, p_end + 0.3, pmos.height + 1.0)
 lvt_cover(pmos)
 
-# balance diffusions of top1 and top2, lying under the tap strip with their stubs between the groups
-# each is one finger, so its p+ area and edge are those of the schematic
-BALANCE_STEP = 1.5
-balance_x = p_end + 0.6 - (BALANCE_W - 0.16)
-balance_y = TAP_Y[0] - 2.35
-balance_low = balance_y - 2.4
-lying(balance_x, balance_y, BALANCE_W, BALANCE_L, "top1", "vdd")
-lying(balance_x + BALANCE_STEP, balance_low, BALANCE_W, BALANCE_L, "top2", "vdd")
-balance_right = balance_x + BALANCE_STEP + BALANCE_W
-balance_top = balance_y + 2 * SD + BALANCE_L
-rect("psdm", balance_x - 0.125, balance_low - 0.125, balance_right + 0.125, balance_top + 0.125)
-rect("lvtn", balance_x - 0.2, balance_low - 0.2, balance_right + 0.2, balance_top + 0.2)
-rect("nwell", balance_x - 0.5, balance_low - 0.5, balance_right + 0.3, TAP_Y[0] - 0.3)
+
+def lying_pmos(x_right, y_top, width, length, drain, gate, source):
+    x_left = x_right - width
+    y_gate = y_top - SD - length
+    rect("diff", x_left, y_gate - SD, x_right, y_top)
+    rect("poly", x_left - 0.13, y_gate, x_right + GATE_REACH + 0.135, y_gate + length)
+    gate_contact(x_right + GATE_REACH, y_gate + length / 2)
+    stub(gate, x_right + GATE_REACH, y_gate + length / 2)
+
+    # each column's stub rises at its own x, between the groups
+    for k, (net, y) in enumerate(((source, y_top - SD / 2), (drain, y_gate - SD / 2))):
+        licons = cuts(x_left, x_right, 0.17, 0.17, 0.06)
+        for x in licons:
+            square("licon", x, y, 0.17)
+        rect("li", licons[0] - 0.165, y - 0.085, licons[-1] + 0.165, y + 0.085)
+        for x in cuts(licons[0] - 0.085, licons[-1] + 0.085, 0.17, 0.19, 0):
+            square("mcon", x, y, 0.17)
+        rect("met1", x_left, y - 0.13, x_right, y + 0.13)
+        x_via = x_right - 0.16 - 0.7 * k
+        square("via1", x_via, y, 0.15)
+        stub(net, x_via, y)
+    return x_left, y_gate - SD
+
+
+# balance devices of top1 and top2, lying under the tap strip with their stubs between the groups
+# each is one finger, so its area and edge are those of the schematic
+# the source goes to vs, not to top, because magic counts a diffusion twice when drain and source share a net
+BALANCE_STEP = 2.0
+balance_right = p_end + 1.0
+balance_top = TAP_Y[0] - 0.75
+balance_left, _ = lying_pmos(balance_right, balance_top, BALANCE_W, BALANCE_L, "top1", "vdd", "vs")
+_, balance_bottom = lying_pmos(balance_right + BALANCE_STEP, balance_top - 1.4, BALANCE_W, BALANCE_L,
+                               "top2", "vdd", "vs")
+balance_right += BALANCE_STEP
+rect("psdm", balance_left - 0.125, balance_bottom - 0.125, balance_right + 0.125, balance_top + 0.125)
+rect("lvtn", balance_left - 0.2, balance_bottom - 0.2, balance_right + 0.2, balance_top + 0.2)
+rect("nwell", balance_left - 0.5, balance_bottom - 0.5, balance_right + 0.8, TAP_Y[0] - 0.4)
 
 # nmos group
-n_start = p_end + 3.0 + 2 * BALANCE_STEP
+n_start = p_end + 6.0
 nmos = Row(n_start)
 
 # switches
@@ -335,7 +346,16 @@ net_order = ports + [net for net in net_order if net not in ports]
 inputs = ["vin", "vdac", "vs"]
 held = ["shield", "top1", "top2"]
 shielded = ["shield", "dip", "vss", "dim", "shield"]
-rows = inputs + [net for net in net_order if net not in inputs + held + shielded] + held + shielded
+
+# the slow sampling switch gates get a shield or a quiet net on each side, because beside each other and beside
+# ph1b and outp their wiring bent the edge that opens the switch and bowed the held value at ff_hot
+# bias sits between vdd and a shield, outp and outm are kept apart, since their coupling counts twice against
+# regeneration, and dly lies between shields, away from its own inverter's output
+middle = ["ph0", "ph1", "ph2", "clkc", "cmp", "shield", "ph0n", "shield", "ph0b", "vdd", "bias", "shield", "ph1b",
+          "ph1n", "ph2b", "ph2n", "clk", "clkb", "cmpb", "set_mid", "setb", "reset_mid", "resetb", "dmid", "shield",
+          "dly", "shield", "strobe", "strobeb", "tail", "top", "outp", "shield", "outm"]
+middle += [net for net in net_order if net not in inputs + held + shielded + middle]
+rows = inputs + middle + held + shielded
 track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net != "shield"}
 shield_y = [row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net == "shield"]
 channel_top = row_top + len(rows) * TRACK_PITCH
