@@ -183,8 +183,8 @@ devices, each cut the cost, and each moved the held value by 0.3 mV to 2 mV, so 
 The specification names a StrongARM comparator. The core uses a double-tail comparator instead, because a
 StrongARM whose tail is current-limited, as 50 ns of integration requires, cannot also hold both outputs at
 the rails (design review, finding 19). Its first stage integrates vs - vdac on its own drains (dip, dim)
-from the moment clkc rises. A copy of the first stage's tail current discharges 55 fF, and when that node
-falls, a strobe with an edge of a few ns switches on the latch's own tail. The latch then regenerates from
+from the moment clkc rises. A copy of the first stage's tail current discharges about 60 fF (a small MIM
+and the drawn node's own wiring), and when that node falls, a strobe with an edge of a few ns switches on the latch's own tail. The latch then regenerates from
 the integrated difference and holds its outputs at the rails until reset. Its outputs carry 100 fF each and
 its strobe is slowed on purpose, so that the simulator's time steps follow the regeneration; with sharper
 edges ngspice resolved the latch either way at the channel's tolerances.
@@ -200,9 +200,15 @@ labelled on metal 3 in the top cell.
 
 `signoff run signoff/core.toml` judges the drawn core: DRC in KLayout and Magic, LVS against cells/core.spice,
 a capacitance-only extraction, and the hold bench on the extracted core at the three corners. The planted
-layout fault (one C1 unit wired to C2, tests/faults/c1_unit_on_c2.patch) must fail LVS. The whole-channel
-benches of signoff/coquina.toml still simulate the core's schematic, which has no estimated wire loads any
-more, until the extracted comparator meets its rows (signoff/pending).
+layout fault (one C1 unit wired to C2, tests/faults/c1_unit_on_c2.patch) must fail LVS. signoff/coquina.toml
+names the core's layout, so every bench of the channel that contains the core simulates its extracted
+netlist, and the core's schematic carries no estimated wire loads. The switch bench is the exception: it
+simulates the sampling and half switches from the schematic.
+
+The drawing follows the schematic's reasons. The sampling switch's gate tracks run between shields, because
+their coupling to neighbouring tracks changed Ø0's opening edge and bowed the held value at ff_hot. Each
+half switch's off balance pmos has its drain on top1 or top2 and its source on vs, so that the extraction
+counts each diffusion once; with drain and source on one net, Magic counted the node's diffusion twice.
 
 | Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit e2f6b3a) |
 |---|---|
