@@ -20,9 +20,12 @@ rbridgen bridgen inn 1k
 ibias vdd ibias 1u
 xpga inp inn vcm vin 0 ibias bias_ok vdd 0 pga
 
-* dac tap near the level, about 7 kohm onto 16 pf, through one column gate
-* vdac sits 5 mv above vs so the comparator decides the same way every cycle and never stalls
-vtap tap 0 {level+5m}
+* dac tap, about 7 kohm onto 16 pf, through one column gate
+* vdac holds the preset tap (code 512) through sampling as in the channel, because the state of the
+* comparator's pair at that instant sets part of the charge held on vs
+* it then sits 5 mv above the level from before the first comparison, so the comparator decides the same way
+* every cycle and never stalls
+vtap tap 0 pwl(0 0.9 {tsample+2*delay} 0.9 {tsample+2*delay+edge} {level+5m})
 rtap tap line 7k
 xcn vdac colt line 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 xcp vdac colb line vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
