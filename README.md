@@ -130,7 +130,7 @@ configuration, signoff/core.toml, described under Layout.
 | pga_thd, pga_loop, opamp_cm, pga_settle | deck | PGA distortion at both gains with the core tracking, loop phase margin by Middlebrook's injection, op-amp gain over input common mode, settling onto a held charge |
 | switch, phase | deck | switch on-resistance and leakage, phase delays |
 | comparator | deck | trip point by a successive-approximation search at seven levels from 0.4 V to 1.4 V with vdac held on 16 pF, then decisions at 0.25 LSB either side: decision and integration time, held outputs, wrong decisions, kickback, trip-point bow after endpoint correction |
-| hold | deck | the core driven by the PGA at gain 1, at nine levels: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
+| hold | deck | the core driven by the PGA at gain 1, at nine levels, with vdac on the preset tap through sampling and 5 mV above the level from the first comparison: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
 | dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
 
 The hold, dac_error and comparator benches hold the three shares of the sweep's linearity budget (0.2, 0.5

@@ -43,7 +43,9 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The held network lost about 220 pA at ff_hot, so the held value fell 0.34 mV over nine bit cycles. | n+ junctions to the substrate leak about 100 times more a square micron than p+ junctions to the well at 125 C. | An off pfet_01v8_lvt of 34 um on top1 and on top2, which is bare p+ diffusion, and the outer fingers of the Ø0 pmos on vs: -7 to +7 pA over 0.4 V to 1.4 V. |
 | The hold bench showed 0.1 to 0.15 mV of drift at reltol = 1e-4 that did not come from the switches. | Each comparator firing left 10 to 20 uV on vs at that tolerance. | The hold bench runs at reltol = 1e-5, where a firing leaves 4 to 8 uV. |
 | The held value bowed 0.26 LSB at ff_hot. | Ø0's level-dependent channel charge landed on the isolated vs. | Ø0's buffers have l = 1 um, so its edges are slow and most of that charge drains back to vin: 0.11 LSB. |
+| At the crossed corner fs_hot the sampling switch leaked 510 pA against 100 (doc/crossed_corners.md). | 505 pA of it was channel leakage of its 20 um by 0.5 um lvt pmos with vin at 1.4 V, for the reason of the DAC's fs_hot leakage below. | Not mended. A pmos of about 40 um by 1.0 um is estimated at about 85 pA; it quadruples the gate area, so the hold bow must be run again with it. |
 | The coarse sweep at ff_hot converted its end levels 1 to 2 LSB inside the line of its inner levels (code_error_coarse 2 LSB, clean-clone run of commit e2f6b3a), while the hold, dac_error and comparator benches summed to about 0.4 LSB. | In single conversions with waveforms saved (ff_hot, gain 1), the held value stood +0.12, +1.05 and +0.84 mV above vpga at 0.47, 0.90 and 1.33 V, a bow of about 0.6 LSB. The hold bench fed vin through 1 kOhm from an ideal source, but at the half switches' opening edge the PGA's closed-loop output impedance is far higher, so more of their channel charge went onto C1 and C2. The hold bench driven by the PGA itself gave the channel's figures and a bow of 0.57 LSB. | The hold bench is driven by the PGA at gain 1 from the bridge arms, and the op-amp's output carries about 4 pF of MIM, which takes the switches' charge at their edge: 0.083 to 0.108 LSB of bow over the three corners on the schematic (`signoff sim ... hold`, commit 3ae1c7f), and phase margin at least 66.8 degrees. |
+| With the PGA's output held by 4 pF, the coarse sweep at ff_hot still missed by 2 LSB (`signoff sim ... sweep_coarse`, commit 3ae1c7f), and in single conversions the held value at the last comparisons stood -1.54, +1.14 and +1.15 mV from vpga at 0.47, 0.90 and 1.33 V. | The comparator's first stage conducts while it is reset, and vdac carries the preset tap (code 512) through sampling, so the input device on vs is on or off at the sampling instant depending on whether vs is above or below 0.9 V. Its gate charge is part of the charge held on vs, and at the last comparisons, with vdac within a few LSB of vs, the device is half on at every level. The hold bench had kept vdac 5 mV above vs throughout and could not see this. With vdac on the preset tap through sampling it showed a bow of 0.73, 0.65 and 0.87 LSB at tt, ss_cold and ff_hot (`signoff sim ... hold`, commit a70573f, extracted core). | The hold bench holds vdac on the preset tap through sampling. The pair, 60 um wide, was narrowed to 6 um at l = 1 um, where it still works in weak inversion: 0.205 LSB at ff_hot and 0.213 LSB at tt on the schematic (15 um at l = 1 um gave 0.356, 15 um at l = 0.5 um 0.218). The rest of the bow is over the row's 0.2 LSB and stays open. |
 
 ## Whole-channel simulation
 
@@ -72,3 +74,4 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The DAC settling figure read 0.31 LSB at tt when judged at the column gate's threshold crossing. | The time step spanned the gate's own edge, so part of its channel charge was counted as settling error. | Settling is judged where the column input starts to fall, one inverter delay before the gates open. |
 | `.options bypass=1` moved the settling figure from 0.031 to 0.119 LSB on the first-cut DAC. | Devices whose terminals moved less than the tolerance keep their old charge. | No bypass in any deck of the DAC or the channel. |
 | vdac carried 17.2 pF against 16.15 pF on vs. | 64 column gates of 40 um hung 371 um2 of junction on vdac. | Narrower gates (148 um2) and MIM units of 22.0 um: 16.14 pF at tt. |
+| At the crossed corner fs_hot (fs, 1.71 V, 125 C), dac_tap_leakage was 2.38 LSB and dac_error_bow 2.58 LSB, a smooth bow along the string (doc/crossed_corners.md). | The off lvt pfet tap switches leak through their channels when a tap or line is near 1.4 V: at 1.71 V the gate stands only 0.31 V above it, and the kit's fs corner shifts pfet_01v8_lvt's threshold by +0.155 V against +0.09 V at ff. An 8 um by 0.35 um device leaked 16.4 nA at 1.4 V (5.6 nA at ff, 1.71 V, 125 C; 62 pA at ff_hot), and about 13 nA a column line flowed from the top rows into the selected row. | Not mended. Long pfets in every pfet row met the leakage (0.112 LSB) but raised dac_settling at ss_cold to 0.41 LSB, and rows of 0.5 um that kept settling broke dac_switch_path (2.53 kOhm at ss_cold); four sizings were run at fs_hot and ss_cold and reverted. Open: a lower vrefp, or column lines split so that the top rows never drive the middle rows' pfets. |
