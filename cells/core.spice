@@ -97,14 +97,17 @@ xdb strobe strobeb vdd vss core_inv len=1
 xdsc strobeb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * latch, outputs held low by dip and dim until its tail turns on at the strobe
-* the pull-up is strong against the narrow hold devices, so the latch regenerates to the rails with dip and dim still high
+* the pull-up is strong against the narrow, 0.5 um long hold devices, so the latch regenerates to the rails with dip and dim still high
+* at vs = 1.4 v dip and dim stay near 1 v to the end of the comparison, and at sf_hot (fast nmos, slow pmos) hold devices
+* of minimum length kept the winning output below 95 % of vdd, while 1 um ones let the latch's own imbalance move the trip
+* point by 3 lsb to 4 lsb
 xlt top strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpp outp outm top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpm outm outp top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnp outp outm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlnm outm outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhp outp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhm outm dim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhp outp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhm outm dim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 100 ff a side slows regeneration to a few ns, so transient steps follow it instead of jumping to either state
 xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcom outm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -22,7 +22,7 @@ DELAY_SWITCH_W = 0.42
 STROBE_BUFFER_L = 1.0
 LATCH_TAIL_W = 2.0
 LATCH_P_W, LATCH_N_W = 1.0, 0.42
-HOLD_W = 0.42
+HOLD_W, HOLD_L = 0.42, 0.5
 UNIT_SIDE = 22.2
 INTEGRATOR_SIDE = 2.0
 DELAY_SIDE = 3.0
@@ -305,8 +305,8 @@ nmos.place(PAIR_W * 2, PAIR_L, columns, gates, far=far, lvt=True, strapped="tail
 nmos.x += 0.5
 
 # hold devices, tail and bias, strobe, latch, output inverters, sr latch
-nmos.add(HOLD_W, 0.15, "outp", "dip", "vss")
-nmos.add(HOLD_W, 0.15, "outm", "dim", "vss")
+nmos.add(HOLD_W, HOLD_L, "outp", "dip", "vss")
+nmos.add(HOLD_W, HOLD_L, "outm", "dim", "vss")
 nmos.add(TAIL_W, TAIL_L, "tail", "bias", "vss")
 nmos.add(BDIO_W, BDIO_L, "bias", "bias", "vss")
 nmos.add(DELAY_W, DELAY_L, "dly", "bias", "dmid")

@@ -31,6 +31,7 @@ def test_captured_logs():
     assert "unknown subckt" in text
     assert "exit status 2, SIGNOFF ERROR" in text
     assert "| ss_rc_low | ss | 1.71 V | -40 C | low | low |" in text
+    assert "| pga_loop | 525d527 | opamp, pga_net, core |" in text
 
     # every crossing but ss_hot was not run, and ss_hot failed for phase and hold
     failed_at_ss_hot = {row for row, corner, _ in failures if corner == "ss_hot"}
