@@ -43,6 +43,7 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The held network lost about 220 pA at ff_hot, so the held value fell 0.34 mV over nine bit cycles. | n+ junctions to the substrate leak about 100 times more a square micron than p+ junctions to the well at 125 C. | An off pfet_01v8_lvt of 34 um on top1 and on top2, which is bare p+ diffusion, and the outer fingers of the Ø0 pmos on vs: -7 to +7 pA over 0.4 V to 1.4 V. |
 | The hold bench showed 0.1 to 0.15 mV of drift at reltol = 1e-4 that did not come from the switches. | Each comparator firing left 10 to 20 uV on vs at that tolerance. | The hold bench runs at reltol = 1e-5, where a firing leaves 4 to 8 uV. |
 | The held value bowed 0.26 LSB at ff_hot. | Ø0's level-dependent channel charge landed on the isolated vs. | Ø0's buffers have l = 1 um, so its edges are slow and most of that charge drains back to vin: 0.11 LSB. |
+| At the crossed corner sf_hot (sf, 1.71 V, 125 C) every comparison at vs = 1.36 V and 1.4 V was undecided (crossed-corner runs, extracted core). | At 1.4 V dip and dim fall only to about 1.0 V during the comparison, so the hold nmos stay on, and at sf (fast nmos, slow pmos) minimum-length hold devices kept the winning latch output below 95 % of vdd. Hold devices of 1 um decided, but moved the trip point by 3 to 4 LSB, because the latch's own imbalance then outweighed them. | Hold devices of 0.5 um: every comparator row met at the three corners and at all eight crossings on the extracted core. |
 | At the crossed corner fs_hot the sampling switch leaked 510 pA against 100 (doc/crossed_corners.md). | 505 pA of it was channel leakage of its 20 um by 0.5 um lvt pmos with vin at 1.4 V, for the reason of the DAC's fs_hot leakage below. | Not mended. A pmos of about 40 um by 1.0 um is estimated at about 85 pA; it quadruples the gate area, so the hold bow must be run again with it. |
 | The coarse sweep at ff_hot converted its end levels 1 to 2 LSB inside the line of its inner levels (code_error_coarse 2 LSB, clean-clone run of commit e2f6b3a), while the hold, dac_error and comparator benches summed to about 0.4 LSB. | In single conversions with waveforms saved (ff_hot, gain 1), the held value stood +0.12, +1.05 and +0.84 mV above vpga at 0.47, 0.90 and 1.33 V, a bow of about 0.6 LSB. The hold bench fed vin through 1 kOhm from an ideal source, but at the half switches' opening edge the PGA's closed-loop output impedance is far higher, so more of their channel charge went onto C1 and C2. The hold bench driven by the PGA itself gave the channel's figures and a bow of 0.57 LSB. | The hold bench is driven by the PGA at gain 1 from the bridge arms, and the op-amp's output carries about 4 pF of MIM, which takes the switches' charge at their edge: 0.083 to 0.108 LSB of bow over the three corners on the schematic (`signoff sim ... hold`, commit 3ae1c7f), and phase margin at least 66.8 degrees. |
 | With the PGA's output held by 4 pF, the coarse sweep at ff_hot still missed by 2 LSB (`signoff sim ... sweep_coarse`, commit 3ae1c7f), and in single conversions the held value at the last comparisons stood -1.54, +1.14 and +1.15 mV from vpga at 0.47, 0.90 and 1.33 V. | The comparator's first stage conducts while it is reset, and vdac carries the preset tap (code 512) through sampling, so the input device on vs is on or off at the sampling instant depending on whether vs is above or below 0.9 V. Its gate charge is part of the charge held on vs, and at the last comparisons, with vdac within a few LSB of vs, the device is half on at every level. The hold bench had kept vdac 5 mV above vs throughout and could not see this. With vdac on the preset tap through sampling it showed a bow of 0.73, 0.65 and 0.87 LSB at tt, ss_cold and ff_hot (`signoff sim ... hold`, commit a70573f, extracted core). | The hold bench holds vdac on the preset tap through sampling, and the row stays open. Narrower pairs were tried and not kept: on the schematic at ff_hot, 15 um at l = 1 um gave 0.356 LSB, 15 um at l = 0.5 um 0.218 and 6 um at l = 1 um 0.205 (0.213 at tt). Drawn and extracted, the 6 um pair passed DRC and LVS but bowed 0.218 to 0.238 LSB, and at ss_cold the comparator bench found no trip point at one level. Open: a first stage whose state at the sampling instant does not depend on the level, for example a tail that is off, with its node held high, until the sample is taken. |
