@@ -114,14 +114,17 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        because the comparator latched the wrong way with 193 mV and 299 mV of input.
      - serious
      - the comparator of finding 19
-     - sweep_fine at ff_hot (row code_error_fine)
+     - sweep_fine at ff_hot (row code_error_fine), whose two inner runs have the failing decks'
+       structure; the failing decks themselves were not kept
    * - 16
      - The held value bows with level: about 0.7 LSB after endpoint correction at ff_hot against a
        share of 0.2.
      - serious
      - linearity budget by block; the hold bench is driven by the PGA itself, whose output
        impedance at the switch edges had put 0.57 LSB of bow at ff_hot that a 1 kOhm source did not
-       show, and the op-amp output carries 4 pF
+       show, and the op-amp output carries 4 pF. The bench also holds vdac on the preset tap through
+       sampling, as the channel does, which shows 0.65 to 0.87 LSB of bow from the comparator pair's
+       state at the sampling instant; that part is open (signoff/pending)
      - bench hold (row hold_pedestal_bow) at every corner; the sweeps
    * - 17
      - With the column gates open during each comparison, vdac read -1.7, +0.8 and +3.1 mV against
