@@ -189,6 +189,12 @@ the integrated difference and holds its outputs at the rails until reset. Its ou
 its strobe is slowed on purpose, so that the simulator's time steps follow the regeneration; with sharper
 edges ngspice resolved the latch either way at the channel's tolerances.
 
+Because the first stage conducts while it is reset, its input device on vs is on or off at the sampling
+instant as vs stands above or below the preset vdac of 0.9 V, and it is half on at the last comparisons. Its
+gate charge is part of the held charge, so the held value bends by about 1.5 mV between the lower and the
+upper half of the range. The hold bench shows it as 0.65 to 0.87 LSB of bow, and the row is open
+(doc/failures.md).
+
 ## Layout
 
 layout/core.py draws the core with klayout.db (`make layout` writes build/layout/core.gds; the GDS is never
