@@ -23,14 +23,14 @@ Each cell gives the row's figure at that corner, in the unit of its limit, and w
 
 | Row | Limit | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|---|
-| pga_thd_gain1 | at most -66 dBc | -92.59 met | -96 met | -97.95 met | -93.63 met | -97.44 met | -82.91 met | -87.3 met | -97.74 met |
-| pga_thd_gain8 | at most -66 dBc | -80.68 met | -86.37 met | -88.31 met | -82.44 met | -86.83 met | -73.61 met | -78.13 met | -87.4 met |
-| pga_thd_gain1_stretch | at most -72 dBc (stretch) | -92.59 met | -96 met | -97.95 met | -93.63 met | -97.44 met | -82.91 met | -87.3 met | -97.74 met |
-| pga_phase_margin | at least 60 deg | 79.03 met | 73.12 met | 79.94 met | 76.43 met | 75.04 met | 73.87 met | 77.97 met | 73.54 met |
+| pga_thd_gain1 | at most -66 dBc | -92.56 met | -95.96 met | -97.89 met | -93.59 met | -97.39 met | -82.9 met | -87.27 met | -97.69 met |
+| pga_thd_gain8 | at most -66 dBc | -80.67 met | -86.35 met | -88.28 met | -82.42 met | -86.81 met | -73.6 met | -78.12 met | -87.39 met |
+| pga_thd_gain1_stretch | at most -72 dBc (stretch) | -92.56 met | -95.96 met | -97.89 met | -93.59 met | -97.39 met | -82.9 met | -87.27 met | -97.69 met |
+| pga_phase_margin | at least 60 deg | 74.21 met | 68.42 met | 75.19 met | 71.79 met | 70.16 met | 69.23 met | 73.03 met | 68.98 met |
 | switch_on_resistance | at most 2 kOhm | 1.05 met | 0.7072 met | 1.225 met | 0.9085 met | 0.8662 met | 0.816 met | 0.5884 met | 1.593 met |
 | switch_leakage | at most 100 pA | 7.79 met | 1.09 met | 1.09 met | 6.241 met | 1.09 met | 510.1 missed | 6.341 met | 1.09 met |
-| hold_pedestal_bow | at most 0.2 LSB | 0.09603 met | 0.1735 met | 0.1293 met | 0.1185 met | 0.1293 met | 0.1329 met | 0.105 met | 0.1517 met |
-| hold_drift | at most 0.25 LSB | 0.06246 met | 0.07485 met | 0.08397 met | 0.1044 met | 0.06349 met | 0.08397 met | 0.1085 met | 0.0553 met |
+| hold_pedestal_bow | at most 0.2 LSB | 0.6552 missed | 0.8075 missed | 0.7038 missed | 0.7484 missed | 0.6711 missed | 0.7698 missed | 0.6978 missed | 0.8094 missed |
+| hold_drift | at most 0.25 LSB | 0.03379 met | 0.05878 met | 0.04198 met | 0.04393 met | 0.04116 met | 0.04618 met | 0.06861 met | 0.04045 met |
 | comparator_decision | at most 500 ns | 242.8 met | 207 met | 293.4 met | 229.6 met | 205.7 met | 169.1 met | 143.2 met | 275.8 met |
 | comparator_integration | at least 50 ns | 188 met | 139.4 met | 208.6 met | 182.1 met | 120.1 met | 127.8 met | 113.4 met | 177 met |
 | comparator_wrong_decisions | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
@@ -44,7 +44,7 @@ Each cell gives the row's figure at that corner, in the unit of its limit, and w
 | dac_settling | at most 0.25 LSB | 0.1906 met | 0.001025 met | 0.0287 met | 0.04304 met | 0.01435 met | 0.03689 met | 0.1045 met | 0.0041 met |
 | dac_error_bow | at most 0.5 LSB | 0.5647 missed | 0.4311 met | 0.3892 met | 0.3562 met | 0.4135 met | 2.581 missed | 0.6115 missed | 0.6877 missed |
 | opamp_common_mode_gain | at least 63 dB | 69.01 met | 67.67 met | 68.21 met | 68.12 met | 68.81 met | 63.11 met | 66.53 met | 68.07 met |
-| pga_settling | at most 0.25 LSB | 0.004094 met | 0.01228 met | 0.004094 met | 0.001024 met | 0.007165 met | 0.007165 met | 0.009212 met | 0.006141 met |
+| pga_settling | at most 0.25 LSB | 0 met | 0.001024 met | 0.001024 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 
 ## Runs
 
@@ -54,11 +54,11 @@ Each cell gives the row's figure at that corner, in the unit of its limit, and w
 | dac_error | 525d527 | dac |
 | dac_path | 525d527 | dac |
 | dac_settle | 525d527 | dac, core |
-| hold | 525d527 | core |
-| opamp_cm | 525d527 | pga_net, opamp |
-| pga_loop | 525d527 | opamp, pga_net, core |
-| pga_settle | 525d527 | core, pga_net, opamp |
-| pga_thd | 525d527 | core, pga_net, opamp |
+| hold | 9b60ec2, de78448 | pga_net, opamp |
+| opamp_cm | 9b60ec2 | pga_net, opamp |
+| pga_loop | 9b60ec2 | opamp, pga_net |
+| pga_settle | 9b60ec2 | pga_net, opamp |
+| pga_thd | 9b60ec2 | pga_net, opamp |
 | phase | 525d527 | phase, core |
 | switch | 525d527 |  |
 
