@@ -123,7 +123,7 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - linearity budget by block; the hold bench is driven by the PGA itself, whose output
        impedance at the switch edges had put 0.57 LSB of bow at ff_hot that a 1 kOhm source did not
        show, and the op-amp output carries 4 pF. The bench also holds vdac on the preset tap through
-       sampling, as the channel does, which shows 0.65 to 0.87 LSB of bow from the comparator pair's
+       sampling, as the channel does, which shows 0.65 to 0.88 LSB of bow from the comparator pair's
        state at the sampling instant; that part is open (signoff/pending)
      - bench hold (row hold_pedestal_bow) at every corner; the sweeps
    * - 17

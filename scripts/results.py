@@ -11,9 +11,9 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 
 def table(folder, run):
-    lines = [f"Figures from {run}. Every figure of this table comes from the schematic (the drawn core is judged "
-             "in its own configuration, see Layout); 'worst' is the worst value over the corners or samples that "
-             "the row names.", "",
+    lines = [f"Figures from {run}. Every bench whose circuit contains the core simulates the core's extracted "
+             "netlist, and every other block from its schematic, which is why sign-off's status reads 'on the "
+             "schematic'. 'Worst' is the worst value over the corners or samples that the row names.", "",
              "| Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|"]
     for line in (folder / "spec/table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
