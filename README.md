@@ -155,19 +155,20 @@ the logic's reset, first-frame, range-change and bias cases are tested by `make 
 ## Simulation cost
 
 A whole-channel conversion is costly, because every Newton iteration evaluates the DAC's 1,310 transistors
-and the channel's matrix has about 10,600 equations. The table compares the first build with this one.
-Figures after are the CPU seconds of each three-frame run of the sweeps, divided by its three frames, read
-from the processes' own CPU time during the clean-clone run of .ci/run on commit e2f6b3a, with about eight
-to twenty ngspice runs sharing 8 cores. Figures before are those of the first build (commit f62460d) as
-recorded in the design review (finding 14).
+and the channel's matrix has 9,748 equations with the extracted core. The table compares the first build
+with this one. CPU figures after are the processes' own CPU time of the three-frame inner runs of
+sweep_fine and sweep_coarse at tt and ss_cold, run together outside sign-off (`signoff sim`, circuit of commit de78448) with eight
+ngspice runs sharing 8 cores, divided by three frames. Iterations and time points come from the ngspice logs
+of the clean-clone sign-off run of commit de78448 (the same circuit). Figures before are those of the first
+build (commit f62460d) as recorded in the design review (finding 14). ngspice's own 'Total elapsed time' is
+wall time, not CPU time, and is not used here.
 
 | Figure | Before | After |
 |---|---|---|
-| CPU of one conversion at tt beside the sign-off run (s) | 434 | 223 to 237 |
-| CPU of one conversion at ss_cold beside the sign-off run (s) | 471 | 217 to 231 |
-| CPU of one conversion at ff_hot beside the sign-off run (s) | not recorded | 211 to 221 |
-| Newton iterations of one conversion at tt | 20,013 | about 21,500 |
-| time points of one conversion at tt, rejected ones included | 4,636 (1,129 rejected) | about 4,800 (1,240 rejected) |
+| CPU of one conversion at tt, eight runs at once (s) | 434 | 209 to 216 |
+| CPU of one conversion at ss_cold, eight runs at once (s) | 471 | 206 to 218 |
+| Newton iterations of one conversion at tt | 20,013 | 21,700 to 22,000 |
+| time points of one conversion at tt, rejected ones included | 4,636 (1,129 rejected) | 5,250 to 5,320 (about 1,430 rejected) |
 | DAC transistors | 1,508 | 1,310 |
 
 The plan allows 150 s at tt and 200 s at any corner, so both stay on the open list. In one tt conversion
