@@ -19,8 +19,8 @@ xp vin onb vs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=2
 
 * the nmos is narrowed because its channel charge, lost to vin at sampling, bends the held value at ff_hot
 * both switch devices share their drain on vs between two fingers, which halves the junction that leaks onto it
-* at ff_hot the n+ junctions drain about 220 pa from the held network, which xdm, held off, returns from the nwell,
-* mostly as gidl under its gate edges
+* at ff_hot the n+ junctions drain about 220 pa from the held network, and xdm, held off, returns it, most of it
+* under its gate edges: the same diffusion without a gate left three times the drift
 * xdm has its drain on top and its source on vs, both on the held network, so magic counts each diffusion once
 .subckt core_half top vs on onb vdd vss
 xn vs on top vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
