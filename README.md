@@ -234,7 +234,8 @@ counts each diffusion once; with drain and source on one net, Magic counted the 
 | benches/ | ngspice decks and the whole-channel command benches |
 | coquina/ | measurement code: endpoint fit and level placement, THD, strike moves, ngspice runs |
 | layout/ | the klayout.db script that draws the core, and its plot |
-| scripts/ | the DAC generator, the README's results table |
+| scripts/ | the DAC generator, the README's results table, the crossed-corner runs and their table |
 | tests/ | pytest cases, the RTL bench, inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open list |
-| doc/ | the design review, the design failures, the tolerance check and the plot of the drawn core |
+| crossed/ | the configuration of the crossed corners, run outside CI by `make crossed` |
+| doc/ | the design review, the design failures, the tolerance check, the crossed-corner table and the plot of the drawn core |
