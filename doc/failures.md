@@ -43,6 +43,10 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The held network lost about 220 pA at ff_hot, so the held value fell 0.34 mV over nine bit cycles. | n+ junctions to the substrate leak about 100 times more a square micron than p+ junctions to the well at 125 C. | An off pfet_01v8_lvt of 34 um on top1 and on top2, which is bare p+ diffusion, and the outer fingers of the Ø0 pmos on vs: -7 to +7 pA over 0.4 V to 1.4 V. |
 | The hold bench showed 0.1 to 0.15 mV of drift at reltol = 1e-4 that did not come from the switches. | Each comparator firing left 10 to 20 uV on vs at that tolerance. | The hold bench runs at reltol = 1e-5, where a firing leaves 4 to 8 uV. |
 | The held value bowed 0.26 LSB at ff_hot. | Ø0's level-dependent channel charge landed on the isolated vs. | Ø0's buffers have l = 1 um, so its edges are slow and most of that charge drains back to vin: 0.11 LSB. |
+| On the extracted core the hold bow was 0.244 to 0.249 LSB at ff_hot against 0.133 at tt (design runs of signoff/core.toml, 1 kOhm hold bench). | Wiring coupled the sampling switch's slow gate tracks to their neighbours (ph0b to ph0n 16.5 fF, ph0n to ph1b 12 fF, ph0b to outp 10.5 fF) and bent the edge that opens the switch; with only those capacitors removed from the extracted netlist the bow fell to 0.162. | The channel's track order puts a shield or a quiet net beside each Ø0 gate track: 0.078 to 0.165 LSB on the same bench. |
+| Magic extracted each off balance pmos with about 35 um2 and 248 um of p+ instead of 23 um2 and 158 um. | A device whose drain and source are on one net gets the node's whole diffusion counted again. | The balance pmos has its drain on top1 or top2 and its source on vs, both on the held network; the extracted areas now equal the schematic's. |
+| With the balance pmos replaced by a bare p+ strip of the same area and edge, hold_drift was 0.416 LSB at ff_hot against 0.25 (0.132 with the pmos, schematic hold bench). | Most of the current that returns the n+ junction leakage flows under the balance device's gate edges, not through its junction. | The gated device was kept and drawn with its source on vs: drift 0.134 LSB at ff_hot on the schematic. |
+| On the extracted core the comparator took 520 ns to decide at vs = 0.4 V at ss_cold against 500, and one run read a held output of exactly 0 (design runs of `signoff sim ... comparator`). | About 50 fF of wiring on dip and dim and 35 fF on dly came on top of their 32 fF and 55 fF of MIM, and at 0.4 V the starved tail makes dip and dim the limit. | MIMs of 2 x 2 um on dip and dim and 3 x 3 um on dly, and dly between shields: 298 ns at ss_cold in the clean-clone sign-off run of commit de78448. |
 | At the crossed corner sf_hot (sf, 1.71 V, 125 C) every comparison at vs = 1.36 V and 1.4 V was undecided (crossed-corner runs, extracted core). | At 1.4 V dip and dim fall only to about 1.0 V during the comparison, so the hold nmos stay on, and at sf (fast nmos, slow pmos) minimum-length hold devices kept the winning latch output below 95 % of vdd. Hold devices of 1 um decided, but moved the trip point by 3 to 4 LSB, because the latch's own imbalance then outweighed them. | Hold devices of 0.5 um: every comparator row met at the three corners and at all eight crossings on the extracted core. |
 | At the crossed corner fs_hot the sampling switch leaked 510 pA against 100 (doc/crossed_corners.md). | 505 pA of it was channel leakage of its 20 um by 0.5 um lvt pmos with vin at 1.4 V, for the reason of the DAC's fs_hot leakage below. | Not mended. A pmos of about 40 um by 1.0 um is estimated at about 85 pA; it quadruples the gate area, so the hold bow must be run again with it. |
 | The coarse sweep at ff_hot converted its end levels 1 to 2 LSB inside the line of its inner levels (code_error_coarse 2 LSB, clean-clone run of commit e2f6b3a), while the hold, dac_error and comparator benches summed to about 0.4 LSB. | In single conversions with waveforms saved (ff_hot, gain 1), the held value stood +0.12, +1.05 and +0.84 mV above vpga at 0.47, 0.90 and 1.33 V, a bow of about 0.6 LSB. The hold bench fed vin through 1 kOhm from an ideal source, but at the half switches' opening edge the PGA's closed-loop output impedance is far higher, so more of their channel charge went onto C1 and C2. The hold bench driven by the PGA itself gave the channel's figures and a bow of 0.57 LSB. | The hold bench is driven by the PGA at gain 1 from the bridge arms, and the op-amp's output carries about 4 pF of MIM, which takes the switches' charge at their edge: 0.083 to 0.108 LSB of bow over the three corners on the schematic (`signoff sim ... hold`, commit 3ae1c7f), and phase margin at least 66.8 degrees. |
