@@ -26,18 +26,20 @@ xcdac vdac 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=16
 
 xdut vin vdac ph0 ph1 ph2 clkc cmp vdd 0 core
 
-* trip search, successive approximation over comparisons 0 to 9
+* trip search, successive approximation over comparisons 1 to 10
+* comparison 0 leaves the offset alone: vs first meets c1 and c2 together there, so its held value differs from
+* that of the later comparisons, and a search that starts from it can end outside its own range
 * after each comparison the offset moves by 8 lsb, 4 lsb and so on toward the trip point, while cmpreq is low and the column gate is on
 vstrobe strobe 0 pulse(0 1 5.1u 5n 5n 195n 2.5u)
-vstep step 0 pwl(0 {8/1024} 7.5u {8/1024} 7.51u {4/1024} 10u {4/1024} 10.01u {2/1024} 12.5u {2/1024}
-+ 12.51u {1/1024} 15u {1/1024} 15.01u {0.5/1024} 17.5u {0.5/1024} 17.51u {0.25/1024} 20u {0.25/1024}
-+ 20.01u {0.125/1024} 22.5u {0.125/1024} 22.51u {0.0625/1024} 25u {0.0625/1024}
-+ 25.01u {0.03125/1024} 27.5u {0.03125/1024} 27.51u 0)
+vstep step 0 pwl(0 0 7.5u 0 7.51u {8/1024} 10u {8/1024} 10.01u {4/1024} 12.5u {4/1024} 12.51u {2/1024} 15u {2/1024}
++ 15.01u {1/1024} 17.5u {1/1024} 17.51u {0.5/1024} 20u {0.5/1024} 20.01u {0.25/1024} 22.5u {0.25/1024}
++ 22.51u {0.125/1024} 25u {0.125/1024} 25.01u {0.0625/1024} 27.5u {0.0625/1024}
++ 27.51u {0.03125/1024} 30u {0.03125/1024} 30.01u 0)
 bsearch 0 offset i=(v(cmp) > {vdd/2} ? -1 : 1)*v(step)*v(strobe)/200n
 csearch offset 0 1
 
-* decisions at 0.25 lsb either side of the trip point, comparisons 10 to 12
-vprobe probe 0 pwl(0 0 27.6u 0 27.61u {q} 30.1u {q} 30.11u {-q} 32.6u {-q} 32.61u {q})
+* decisions at 0.25 lsb either side of the trip point, comparisons 11 to 13
+vprobe probe 0 pwl(0 0 30.1u 0 30.11u {q} 32.6u {q} 32.61u {-q} 35.1u {-q} 35.11u {q})
 
 * a 0.25 lsb decision is lost in the default newton and truncation tolerances, so the bench runs at reltol = 1e-6
 .options reltol=1e-6
@@ -56,9 +58,9 @@ let index = 0
 foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
   alterparam level = $lev
   reset
-  let count = 10
+  let count = 11
   if index = 2 | index gt 4
-    let count = 13
+    let count = 14
   end
   let tstop = 3.85e-6 + 2.5e-6*count
   tran 5n $&tstop
@@ -137,7 +139,7 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
     end
 
     * bracket of the trip point from the search
-    if decided & k lt 10
+    if decided & k gt 0 & k lt 11
       if high
         if dhigh = 1 | dpre lt dhigh
           let dhigh = dpre
@@ -148,7 +150,7 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
         end
       end
     end
-    if k = 9
+    if k = 10
       if dhigh = 1 | dlow = -1
         echo level $lev no trip point inside the search range
         let trip = trip_not_found
@@ -166,7 +168,7 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
     end
 
     * decisions against the trip point, timed where cmp toggles
-    if k gt 9
+    if k gt 10
       let expect = dpre gt trip
       let margin = (dpre - trip)/lsb
       if decided & high = expect

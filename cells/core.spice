@@ -73,6 +73,8 @@ xc2h top2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xinp dip vs tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
 xinm dim vdac tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=32 ps=42
 xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail held at vdd while ph0 samples, so both pair devices are off at the sampling instant whatever vs is
+xtu tail ph0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrm dim clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 8 ff a side, because the drawn dip and dim carry about 55 ff of wiring, and with it they set the integration time

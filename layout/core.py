@@ -13,6 +13,7 @@ HALF_N, HALF_P, HALF_LP = 7.5, 10.0, 0.35
 BALANCE_W, BALANCE_L = 34.0, 0.35
 PAIR_W, PAIR_L, PAIR_FINGERS = 60.0, 1.0, 8
 TAIL_W, TAIL_L = 2.0, 1.0
+TAIL_UP_W = 0.42
 RESET_W = 0.42
 BREF_W, BREF_L = 0.42, 16.0
 BDIO_W, BDIO_L = 3.0, 1.0
@@ -225,6 +226,7 @@ pmos.add(INV_P, 0.15, "strobe", "dly", "vdd")
 pmos.add(DELAY_RESET_W, 0.15, "dly", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dip", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dim", "clk", "vdd")
+pmos.add(TAIL_UP_W, 0.15, "tail", "ph0b", "vdd")
 pmos.x += 0.5
 
 # switches
