@@ -226,13 +226,16 @@ pmos.add(INV_P, 0.15, "strobe", "dly", "vdd")
 pmos.add(DELAY_RESET_W, 0.15, "dly", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dip", "clk", "vdd")
 pmos.add(RESET_W, 0.15, "dim", "clk", "vdd")
-pmos.add(TAIL_UP_W, 0.15, "tail", "ph0b", "vdd")
 pmos.x += 0.5
 
 # switches
 pmos.add(SAMPLE_P, SAMPLE_LP, "vin", "ph0b", "vs", lvt=True, fingers=2)
 pmos.add(HALF_P, HALF_LP, "vs", "ph1b", "top1", lvt=True, fingers=2)
 pmos.add(HALF_P, HALF_LP, "vs", "ph2b", "top2", lvt=True, fingers=2)
+
+# tail pull-up last, next to the pair, which keeps the tail track short
+pmos.x += 0.5
+pmos.add(TAIL_UP_W, 0.15, "tail", "ph0b", "vdd")
 p_end = pmos.x
 
 # taps, implant and well
@@ -353,9 +356,11 @@ shielded = ["shield", "dip", "vss", "dim", "shield"]
 # ph1b and outp their wiring bent the edge that opens the switch and bowed the held value at ff_hot
 # bias sits between vdd and a shield, outp and outm are kept apart, since their coupling counts twice against
 # regeneration, and dly lies between shields, away from its own inverter's output
-middle = ["ph0", "ph1", "ph2", "clkc", "cmp", "shield", "ph0n", "shield", "ph0b", "vdd", "bias", "shield", "ph1b",
-          "ph1n", "ph2b", "ph2n", "clk", "clkb", "cmpb", "set_mid", "setb", "reset_mid", "resetb", "dmid", "shield",
-          "dly", "shield", "strobe", "strobeb", "tail", "top", "outp", "shield", "outm"]
+# tail lies between ph0b and vdd, both still while the comparator works, because beside strobeb and top it
+# carried the latch's edges onto vs through the pair
+middle = ["ph0", "ph1", "ph2", "clkc", "cmp", "shield", "ph0n", "shield", "ph0b", "tail", "vdd", "bias", "shield",
+          "ph1b", "ph1n", "ph2b", "ph2n", "clk", "clkb", "cmpb", "set_mid", "setb", "reset_mid", "resetb", "dmid",
+          "shield", "dly", "shield", "strobe", "strobeb", "top", "outp", "shield", "outm"]
 middle += [net for net in net_order if net not in inputs + held + shielded + middle]
 rows = inputs + middle + held + shielded
 track_y = {net: row_top + k * TRACK_PITCH for k, net in enumerate(rows) if net != "shield"}
