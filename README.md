@@ -129,7 +129,7 @@ configuration, signoff/core.toml, described under Layout.
 | power | deck | supply and reference power over the second frame |
 | pga_thd, pga_loop, opamp_cm, pga_settle | deck | PGA distortion at both gains with the core tracking, loop phase margin by Middlebrook's injection, op-amp gain over input common mode, settling onto a held charge |
 | switch, phase | deck | switch on-resistance and leakage, phase delays |
-| comparator | deck | trip point by a successive-approximation search at seven levels from 0.4 V to 1.4 V with vdac held on 16 pF, then decisions at 0.25 LSB either side: decision and integration time, held outputs, wrong decisions, kickback, trip-point bow after endpoint correction |
+| comparator | deck | trip point by a successive-approximation search at seven levels from 0.4 V to 1.4 V with vdac held on 16 pF (from the second comparison, because vs first meets C1 and C2 together in the first), then decisions at 0.25 LSB either side: decision and integration time, held outputs, wrong decisions, kickback, trip-point bow after endpoint correction |
 | hold | deck | the core driven by the PGA at gain 1, at nine levels, with vdac on the preset tap through sampling and 5 mV above the level from the first comparison: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
 | dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
 
@@ -217,7 +217,9 @@ simulates the sampling and half switches from the schematic.
 The drawing follows the schematic's reasons. The sampling switch's gate tracks run between shields, because
 their coupling to neighbouring tracks changed Ø0's opening edge and bowed the held value at ff_hot. Each
 half switch's off balance pmos has its drain on top1 or top2 and its source on vs, so that the extraction
-counts each diffusion once; with drain and source on one net, Magic counted the node's diffusion twice.
+counts each diffusion once; with drain and source on one net, Magic counted the node's diffusion twice. The
+comparator's tail track lies between ph0b and vdd, which are still while the comparator works. Beside strobeb
+and top, it carried the latch's edges onto vs through the pair and raised the kickback.
 
 | Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit de78448) |
 |---|---|
