@@ -29,37 +29,37 @@ Each cell gives the row's figure at that corner, in the unit of its limit, and w
 | pga_phase_margin | at least 60 deg | 74.21 met | 68.42 met | 75.19 met | 71.79 met | 70.16 met | 69.23 met | 73.03 met | 68.98 met |
 | switch_on_resistance | at most 2 kOhm | 1.05 met | 0.7072 met | 1.225 met | 0.9085 met | 0.8662 met | 0.816 met | 0.5884 met | 1.593 met |
 | switch_leakage | at most 100 pA | 7.79 met | 1.09 met | 1.09 met | 6.241 met | 1.09 met | 510.1 missed | 6.341 met | 1.09 met |
-| hold_pedestal_bow | at most 0.2 LSB | 0.6552 missed | 0.8075 missed | 0.7038 missed | 0.7484 missed | 0.6711 missed | 0.7698 missed | 0.6978 missed | 0.8094 missed |
-| hold_drift | at most 0.25 LSB | 0.03379 met | 0.05878 met | 0.04198 met | 0.04393 met | 0.04116 met | 0.04618 met | 0.06861 met | 0.04045 met |
-| comparator_decision | at most 500 ns | 242.8 met | 207 met | 293.4 met | 229.6 met | 205.7 met | 169.1 met | 143.2 met | 275.8 met |
-| comparator_integration | at least 50 ns | 188 met | 139.4 met | 208.6 met | 182.1 met | 120.1 met | 127.8 met | 113.4 met | 177 met |
+| hold_pedestal_bow | at most 0.2 LSB | 0.09339 met | 0.1522 met | 0.1404 met | 0.09206 met | 0.1009 met | 0.08669 met | 0.06161 met | 0.1706 met |
+| hold_drift | at most 0.25 LSB | 0.03379 met | 0.05632 met | 0.03891 met | 0.03871 met | 0.04301 met | 0.02662 met | 0.05612 met | 0.03973 met |
+| comparator_decision | at most 500 ns | 246 met | 212.4 met | 302.1 met | 232.7 met | 210.2 met | 172.2 met | 145.4 met | 283.5 met |
+| comparator_integration | at least 50 ns | 189.1 met | 140.4 met | 210.5 met | 183.4 met | 119.1 met | 127.4 met | 114.1 met | 177 met |
 | comparator_wrong_decisions | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| comparator_kickback | at most 0.2 LSB | 0.09206 met | 0.156 met | 0.1653 met | 0.1016 met | 0.09207 met | 0.0907 met | 0.08614 met | 0.1321 met |
-| comparator_held | at most 10 % | 4.837 met | 4.486 met | 4.805 met | 4.898 met | 4.754 met | 4.666 met | 4.783 met | 4.725 met |
-| comparator_offset_bow | at most 0.3 LSB | 0.06071 met | 0.03289 met | 0.04732 met | 0.07874 met | 0.06359 met | 0.1517 met | 0.08011 met | 0.05916 met |
-| phase_delay_min | at least 50 ns | 138.4 met | 73.69 met | 88.99 met | 102.5 met | 104.5 met | 120.9 met | 141.6 met | 76.09 met |
-| phase_delay_max | at most 300 ns | 216.1 met | 149.9 met | 205.4 met | 190.3 met | 178.4 met | 164.1 met | 229.5 met | 143.6 met |
+| comparator_kickback | at most 0.2 LSB | 0.09114 met | 0.1619 met | 0.1835 met | 0.1022 met | 0.1016 met | 0.1121 met | 0.09418 met | 0.1458 met |
+| comparator_held | at most 10 % | 4.849 met | 4.496 met | 4.813 met | 4.904 met | 4.754 met | 4.673 met | 4.775 met | 4.732 met |
+| comparator_offset_bow | at most 0.3 LSB | 0.1361 met | 0.06635 met | 0.04031 met | 0.05718 met | 0.0407 met | 0.1595 met | 0.1375 met | 0.07334 met |
+| phase_delay_min | at least 50 ns | 138.3 met | 73.44 met | 88.96 met | 102.2 met | 104.3 met | 120.8 met | 141.2 met | 75.68 met |
+| phase_delay_max | at most 300 ns | 216.5 met | 150.5 met | 206.2 met | 190.7 met | 179.1 met | 164.3 met | 229.7 met | 144.5 met |
 | dac_switch_path | at most 2 kOhm | 1.596 met | 0.9748 met | 1.611 met | 1.609 met | 1.19 met | 1.273 met | 1.196 met | 1.473 met |
 | dac_tap_leakage | at most 0.2 LSB | 0.1842 met | 0.0008505 met | 0.0009806 met | 0.1696 met | 0.0009859 met | 2.378 missed | 0.1849 met | 0.0008543 met |
 | dac_settling | at most 0.25 LSB | 0.1906 met | 0.001025 met | 0.0287 met | 0.04304 met | 0.01435 met | 0.03689 met | 0.1045 met | 0.0041 met |
 | dac_error_bow | at most 0.5 LSB | 0.5647 missed | 0.4311 met | 0.3892 met | 0.3562 met | 0.4135 met | 2.581 missed | 0.6115 missed | 0.6877 missed |
 | opamp_common_mode_gain | at least 63 dB | 69.01 met | 67.67 met | 68.21 met | 68.12 met | 68.81 met | 63.11 met | 66.53 met | 68.07 met |
-| pga_settling | at most 0.25 LSB | 0 met | 0.001024 met | 0.001024 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| pga_settling | at most 0.25 LSB | 0 met | 0 met | 0.001024 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 
 ## Runs
 
 | Bench | Commit | Schematic of |
 |---|---|---|
-| comparator | 4bc7f4e | phase |
+| comparator | 1499737 | phase |
 | dac_error | 525d527 | dac |
 | dac_path | 525d527 | dac |
 | dac_settle | 525d527 | dac, core |
-| hold | 9b60ec2, de78448 | pga_net, opamp |
+| hold | 11441bc, 1499737 | pga_net, opamp |
 | opamp_cm | 9b60ec2 | pga_net, opamp |
 | pga_loop | 9b60ec2 | opamp, pga_net |
-| pga_settle | 9b60ec2 | pga_net, opamp |
+| pga_settle | 1499737 | pga_net, opamp |
 | pga_thd | 9b60ec2 | pga_net, opamp |
-| phase | 525d527 | phase, core |
+| phase | 1499737 | phase |
 | switch | 525d527 |  |
 
 The whole-channel benches (sweep_fine, sweep_coarse, strike, power, nobias) are not run here, because each is a whole conversion or more and their rows are judged at the locked corners.
