@@ -32,22 +32,22 @@ section 3.1).
 ## Results
 
 <!-- results: begin -->
-Figures from the sign-off run of .ci/run on a clean clone of commit de78448 (tt, ss_cold, ff_hot and five mismatch samples at tt). Every bench whose circuit contains the core simulates the core's extracted netlist, and every other block from its schematic, which is why sign-off's status reads 'on the schematic'. 'Worst' is the worst value over the corners or samples that the row names.
+Figures from the sign-off run of .ci/run on a clean clone of commit c003c1a (tt, ss_cold, ff_hot and five mismatch samples at tt). Every bench whose circuit contains the core simulates the core's extracted netlist, and every other block from its schematic, which is why sign-off's status reads 'on the schematic'. 'Worst' is the worst value over the corners or samples that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Whole channel at typical, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
-| Whole channel at typical, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
+| Whole channel at typical, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 0 LSB | tt | met on the schematic |
 | Transistors with the extracted core, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
-| Transistors with the extracted core, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
-| Fixed-seed mismatch at typical, ±62.5 mV range (DAC, comparator and gain-8 network together): worst code error of the 8-level sweep in every sample | at most 1.5 LSB | 2 LSB | tt sample 1 | missed on the schematic |
-| Offset before any trim, ±62.5 mV range (reported, does not bind) | no limit | -2 LSB | tt | measured on the schematic (stretch) |
-| Offset before any trim, ±0.5 V range (reported, does not bind) | no limit | -2 LSB | tt | measured on the schematic (stretch) |
+| Transistors with the extracted core, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | ss_cold | met on the schematic |
+| Fixed-seed mismatch at typical, ±62.5 mV range (DAC, comparator and gain-8 network together): worst code error of the 8-level sweep in every sample | at most 1.5 LSB | 1 LSB | tt sample 1 | met on the schematic |
+| Offset before any trim, ±62.5 mV range (reported, does not bind) | no limit | -5 LSB | tt | measured on the schematic (stretch) |
+| Offset before any trim, ±0.5 V range (reported, does not bind) | no limit | -4.5 LSB | tt | measured on the schematic (stretch) |
 | Transistors with the extracted core: largest code move from a 20.74 fC strike at four instants of hold, against the unstruck code | at most 2 LSB | 2 LSB | tt | met on the schematic |
-| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 1, loaded by the S/H | at most -66 dBc | -83.184 dBc | ff_hot | met on the schematic |
-| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 8, loaded by the S/H | at most -66 dBc | -74.742 dBc | ff_hot | met on the schematic |
-| Schematic: PGA THD at gain 1, stretch goal | at most -72 dBc | -83.184 dBc | ff_hot | met on the schematic (stretch) |
-| Schematic: PGA loop phase margin at gain 1, loaded by the 16 pF S/H | at least 60 deg | 66.684 deg | ff_hot | met on the schematic |
+| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 1, loaded by the S/H | at most -66 dBc | -83.183 dBc | ff_hot | met on the schematic |
+| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 8, loaded by the S/H | at most -66 dBc | -74.741 dBc | ff_hot | met on the schematic |
+| Schematic: PGA THD at gain 1, stretch goal | at most -72 dBc | -83.183 dBc | ff_hot | met on the schematic (stretch) |
+| Schematic: PGA loop phase margin at gain 1, loaded by the 16 pF S/H | at least 60 deg | 66.731 deg | ff_hot | met on the schematic |
 | Typical corner: channel power at 25 kS/s, references, VCM and bias current included | at most 300 uW | none |  | not measured |
 | Model with slow-corner parameters: SNDR on the ±62.5 mV range, 32,768-point FFT at 1221.47 Hz | at least 52 dB | none |  | not measured |
 | Model with slow-corner parameters: SNDR on the ±0.5 V range, stretch goal | at least 58 dB | none |  | not measured (stretch) |
@@ -60,23 +60,23 @@ Figures from the sign-off run of .ci/run on a clean clone of commit de78448 (tt,
 | Whole channel with ibias = 0: highest level of valid around the first publish | at most 0.2 V | 0 V | tt | met on the schematic |
 | Core switches, signal from 0.4 V to 1.4 V: worst on-resistance | at most 2 kOhm | 1.5933 kOhm | ss_cold | met |
 | Sampling switch off, 0.1 V across it: worst leakage | at most 100 pA | 6.3411 pA | ff_hot | met |
-| Core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.87581 LSB | ff_hot | missed on the schematic |
-| Core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.086938 LSB | ff_hot | met on the schematic |
-| Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | 297.83 ns | ss_cold | met on the schematic |
-| Comparator: least integration time before regeneration, over levels | at least 50 ns | 101.87 ns | ff_hot | met on the schematic |
+| Core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.15478 LSB | ss_cold | met on the schematic |
+| Core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.070349 LSB | ff_hot | met on the schematic |
+| Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | 306 ns | ss_cold | met on the schematic |
+| Comparator: least integration time before regeneration, over levels | at least 50 ns | 102.81 ns | ff_hot | met on the schematic |
 | Comparator: wrong decisions at 0.25 LSB either side of its trip point, over levels | at most 0 | 0 | tt | met on the schematic |
-| Comparator kickback left between vs and vdac with their real loads | at most 0.2 LSB | 0.11951 LSB | ss_cold | met on the schematic |
-| Comparator: worst distance of a decided output from its rail until reset, over levels | at most 10 % | 4.7929 % | ff_hot | met on the schematic |
-| Comparator trip point at five levels from 0.4375 V to 1.3625 V: bow after endpoint correction | at most 0.3 LSB | 0.09378 LSB | ff_hot | met on the schematic |
-| Phase generator: least of the delays between ordered edges | at least 50 ns | 85.918 ns | ff_hot | met on the schematic |
-| Phase generator: greatest of the delays between ordered edges | at most 300 ns | 237.7 ns | ss_cold | met on the schematic |
+| Comparator kickback left between vs and vdac with their real loads | at most 0.2 LSB | 0.13203 LSB | ss_cold | met on the schematic |
+| Comparator: worst distance of a decided output from its rail until reset, over levels | at most 10 % | 4.8005 % | ff_hot | met on the schematic |
+| Comparator trip point at five levels from 0.4375 V to 1.3625 V: bow after endpoint correction | at most 0.3 LSB | 0.16017 LSB | ff_hot | met on the schematic |
+| Phase generator: least of the delays between ordered edges | at least 50 ns | 85.972 ns | ff_hot | met on the schematic |
+| Phase generator: greatest of the delays between ordered edges | at most 300 ns | 237.72 ns | ss_cold | met on the schematic |
 | DAC tap switch and column gate in series: worst over every row | at most 2 kOhm | 1.4732 kOhm | ss_cold | met on the schematic |
 | DAC: vdac against its ideal tap with no load, from tap-switch leakage | at most 0.2 LSB | 0.14164 LSB | ff_hot | met on the schematic |
 | DAC bit 8 step on the middle rows: error as the column gates open, 1.25 us after the clock edge | at most 0.25 LSB | 0.14039 LSB | ss_cold | met on the schematic |
 | DAC: vdac held with the column gates open, against its ideal tap at the sweep's taps and near the cut-offs, worst after endpoint correction | at most 0.5 LSB | 0.46965 LSB | ss_cold | met on the schematic |
 | Op-amp open-loop gain, input common mode from 0.7 V to 1.1 V: least value | at least 63 dB | 64.893 dB | ff_hot | met on the schematic |
 | PGA at gain 8 reconnected to a held charge at the other extreme: error after 12 us | at most 0.25 LSB | 0 LSB | ss_cold | met on the schematic |
-| Whole channel: largest code move from a 20.74 fC strike on vdac in the bit 9 comparison, column gates open | at most 2 LSB | 0 LSB | tt | met on the schematic |
+| Whole channel: largest code move from a 20.74 fC strike on vdac in the bit 9 comparison, column gates open | at most 2 LSB | 2 LSB | ss_cold | met on the schematic |
 | Strike bench: code move of a frame struck by nothing, against the unstruck frame at the same position | at most 0 LSB | 0 LSB | tt | met on the schematic |
 <!-- results: end -->
 
@@ -142,8 +142,8 @@ its own DC level. The bridge steps to the next level as the previous frame publi
 start of the next frame's six track cycles. The logic runs in ngspice through d_cosim, and its outputs reach
 the analog blocks through bridges with 5 ns edges that drive inverters inside each block. Noise is absent
 from these transients. Channel runs use ngspice's default tolerances with KLU, trapezoidal integration and
-no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave the same code
-(doc/tolerance.md).
+no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave codes within 1 of
+the default run (doc/tolerance.md).
 
 Each block's bench was also run once, outside CI, at eight corners that cross process, supply,
 temperature and the resistor and capacitor corner (`make crossed`, configuration crossed/coquina.toml).
@@ -221,12 +221,12 @@ counts each diffusion once; with drain and source on one net, Magic counted the 
 comparator's tail track lies between ph0b and vdd, which are still while the comparator works. Beside strobeb
 and top, it carried the latch's edges onto vs through the pair and raised the kickback.
 
-| Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit de78448) |
+| Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit c003c1a) |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS | 74 devices match uniquely |
-| extraction, capacitance only | 1,251 fF of wiring, area 35,661 um2 |
-| hold bow after endpoint correction (limit 0.2 LSB) | 0.65 to 0.88 LSB over the three corners, missed at every corner (see Comparator) |
+| LVS | 75 devices match uniquely |
+| extraction, capacitance only | 1,273 fF of wiring, area 35,661 um2 |
+| hold bow after endpoint correction (limit 0.2 LSB) | 0.113, 0.155 and 0.057 LSB at tt, ss_cold and ff_hot, met |
 | planted fault, one C1 unit on C2 | caught by LVS |
 
 ## Layout of the repository
