@@ -162,6 +162,11 @@ foreach lev 0.4375 0.66875 0.9 1.13125 1.3625 0.4 1.4
       if width lt 0
         let wrong = wrong + 1
       end
+      * the last step is 1/32 lsb, so a wider bracket means the search lost the trip point
+      if width gt 0.1
+        echo level $lev search ended with a bracket of $&width lsb
+        let trip = trip_not_found
+      end
       if index lt 5
         let trips[index] = trip
       end

@@ -50,8 +50,8 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | At the crossed corner sf_hot (sf, 1.71 V, 125 C) every comparison at vs = 1.36 V and 1.4 V was undecided (crossed-corner runs, extracted core). | At 1.4 V dip and dim fall only to about 1.0 V during the comparison, so the hold nmos stay on, and at sf (fast nmos, slow pmos) minimum-length hold devices kept the winning latch output below 95 % of vdd. Hold devices of 1 um decided, but moved the trip point by 3 to 4 LSB, because the latch's own imbalance then outweighed them. | Hold devices of 0.5 um: every comparator row met at the three corners and at all eight crossings on the extracted core. |
 | At the crossed corner fs_hot the sampling switch leaked 510 pA against 100 (doc/crossed_corners.md). | 505 pA of it was channel leakage of its 20 um by 0.5 um lvt pmos with vin at 1.4 V, for the reason of the DAC's fs_hot leakage below. | Not mended. A pmos of about 40 um by 1.0 um is estimated at about 85 pA; it quadruples the gate area, so the hold bow must be run again with it. |
 | The coarse sweep at ff_hot converted its end levels 1 to 2 LSB inside the line of its inner levels (code_error_coarse 2 LSB, clean-clone run of commit e2f6b3a), while the hold, dac_error and comparator benches summed to about 0.4 LSB. | In single conversions with waveforms saved (ff_hot, gain 1), the held value stood +0.12, +1.05 and +0.84 mV above vpga at 0.47, 0.90 and 1.33 V, a bow of about 0.6 LSB. The hold bench fed vin through 1 kOhm from an ideal source, but at the half switches' opening edge the PGA's closed-loop output impedance is far higher, so more of their channel charge went onto C1 and C2. The hold bench driven by the PGA itself gave the channel's figures and a bow of 0.57 LSB. | The hold bench is driven by the PGA at gain 1 from the bridge arms, and the op-amp's output carries about 4 pF of MIM, which takes the switches' charge at their edge: 0.083 to 0.108 LSB of bow over the three corners on the schematic (`signoff sim ... hold`, commit 3ae1c7f), and phase margin at least 66.8 degrees. |
-| With the PGA's output held by 4 pF, the coarse sweep at ff_hot still missed by 2 LSB (`signoff sim ... sweep_coarse`, commit 3ae1c7f), and in single conversions the held value at the last comparisons stood -1.54, +1.14 and +1.15 mV from vpga at 0.47, 0.90 and 1.33 V. | The comparator's first stage conducts while it is reset, and vdac carries the preset tap (code 512) through sampling, so the input device on vs is on or off at the sampling instant depending on whether vs is above or below 0.9 V. Its gate charge is part of the charge held on vs, and at the last comparisons, with vdac within a few LSB of vs, the device is half on at every level. The hold bench had kept vdac 5 mV above vs throughout and could not see this. With vdac on the preset tap through sampling it showed a bow of 0.73, 0.65 and 0.87 LSB at tt, ss_cold and ff_hot (`signoff sim ... hold`, commit a70573f, extracted core). | The hold bench holds vdac on the preset tap through sampling. Narrower pairs were tried first and not kept: on the schematic at ff_hot, 15 um at l = 1 um gave 0.356 LSB, 15 um at l = 0.5 um 0.218 and 6 um at l = 1 um 0.205 (0.213 at tt). Drawn and extracted, the 6 um pair passed DRC and LVS but bowed 0.218 to 0.238 LSB, and at ss_cold the comparator bench found no trip point at one level. Kept: a minimum pmos (xtu) holds the first stage's tail at vdd while Ø0 is on, so both input devices are off at the sampling instant at every level; the tail is released when Ø0 opens, 1.25 us before the first comparison. Hold bench, extracted core (`signoff sim ... hold`): 0.110, 0.154 and 0.083 LSB at tt, ss_cold and ff_hot on commit afd3d57, 0.113, 0.155 and 0.057 LSB on commit 2d831bc, whose drawing moved the tail track. In the clean-clone sign-off run of commit c003c1a the fine sweep's mismatch samples gave 1, 1, 1, 1 and 0 LSB. |
-| With the tail held high while Ø0 samples, the comparator bench at ff_hot bracketed one level's trip point only within 3.7 LSB and read an offset bow of 0.50 LSB (`signoff sim ... comparator`, extracted core of commit afd3d57 with the bench of the commit before it). | The bench's search started from its first comparison, whose trial follows top1 as sampled. vs first meets C1 and C2 together in that comparison, and the held value there differs from that of the later comparisons by a few LSB, level by level (-1.5 against +2.2 LSB at 0.669 V); the first decision then sent the search away from the trip point. | The search leaves the offset alone after comparison 0 and runs over comparisons 1 to 10, and the timed decisions follow at 11 to 13. Extracted core, commit afd3d57: offset bow 0.057 to 0.065 LSB, every bracket about 0.03 LSB. |
+| With the PGA's output held by 4 pF, the coarse sweep at ff_hot still missed by 2 LSB (`signoff sim ... sweep_coarse`, commit 3ae1c7f), and in single conversions the held value at the last comparisons stood -1.54, +1.14 and +1.15 mV from vpga at 0.47, 0.90 and 1.33 V. | The comparator's first stage conducts while it is reset, and vdac carries the preset tap (code 512) through sampling, so the input device on vs is on or off at the sampling instant depending on whether vs is above or below 0.9 V. Its gate charge is part of the charge held on vs, and at the last comparisons, with vdac within a few LSB of vs, the device is half on at every level. The hold bench had kept vdac 5 mV above vs throughout and could not see this. With vdac on the preset tap through sampling it showed a bow of 0.73, 0.65 and 0.87 LSB at tt, ss_cold and ff_hot (`signoff sim ... hold`, commit a70573f, extracted core). | The hold bench holds vdac on the preset tap through sampling. Narrower pairs were tried first and not kept: on the schematic at ff_hot, 15 um at l = 1 um gave 0.356 LSB, 15 um at l = 0.5 um 0.218 and 6 um at l = 1 um 0.205 (0.213 at tt). Drawn and extracted, the 6 um pair passed DRC and LVS but bowed 0.218 to 0.238 LSB, and at ss_cold the comparator bench found no trip point at one level. Kept: a minimum pmos (xtu) holds the first stage's tail at vdd while Ø0 is on, so both input devices are off at the sampling instant at every level; the tail is released when Ø0 opens, more than 1 us before the first comparison. Hold bench, extracted core (`signoff sim ... hold`): 0.110, 0.154 and 0.083 LSB at tt, ss_cold and ff_hot on commit afd3d57, 0.113, 0.155 and 0.057 LSB on commit 2d831bc, whose drawing moved the tail track. In the clean-clone sign-off run of commit c003c1a the fine sweep's mismatch samples gave 1, 1, 1, 1 and 0 LSB. |
+| With the tail held high while Ø0 samples, the comparator bench at ff_hot bracketed one level's trip point only within 3.7 LSB and read an offset bow of 0.50 LSB (`signoff sim ... comparator`, extracted core of commit afd3d57 with the bench of the commit before it). | The bench's search started from its first comparison, whose trial follows top1 as sampled. vs first meets C1 and C2 together in that comparison, and the held value there differs from that of the later comparisons by a few LSB, level by level (-1.5 against +2.2 LSB at 0.669 V); the first decision then sent the search away from the trip point. | The search leaves the offset alone after comparison 0 and runs over comparisons 1 to 10, and the timed decisions follow at 11 to 13. Extracted core, commit afd3d57: offset bow 0.057 to 0.065 LSB, every bracket about 0.03 LSB. A bracket wider than 0.1 LSB now voids the run, because the wide one had still given a figure. |
 | With the tail pull-up drawn, comparator_kickback rose from 0.119 to 0.168 LSB at ss_cold and missed at the crossings sf_cold (0.215) and ss_rc_low (0.234), with the same figure on the schematic before and after (0.084 LSB at ss_cold). Extracted core, `signoff sim ... comparator`, commit afd3d57 and its crossed runs. | The pull-up sat mid-row among the pmos devices, so the tail track ran across the channel between strobeb and top, whose coupling to it rose from 1.8 to 4.1 fF; the latch's edges reached vs through the pair. | The pull-up is drawn last in the pmos row, beside the pair, and the tail track lies between ph0b and vdd (commit 2d831bc): 0.116, 0.132 and 0.110 LSB at tt, ss_cold and ff_hot, and 0.184 and 0.146 LSB at the crossings sf_cold and ss_rc_low, extracted core. |
 
 ## Whole-channel simulation
