@@ -124,7 +124,8 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        impedance at the switch edges had put 0.57 LSB of bow at ff_hot that a 1 kOhm source did not
        show, and the op-amp output carries 4 pF. The bench also holds vdac on the preset tap through
        sampling, as the channel does, which showed 0.65 to 0.88 LSB of bow from the comparator pair's
-       state at the sampling instant; the pair's tail is now held at vdd while Ø0 samples
+       state at the sampling instant (clean-clone run of commit de78448); the pair's tail is now held at
+       vdd while Ø0 samples
      - bench hold (row hold_pedestal_bow) at every corner; the sweeps
    * - 17
      - With the column gates open during each comparison, vdac read -1.7, +0.8 and +3.1 mV against

@@ -194,7 +194,7 @@ The first stage conducts while it is reset, so that integration starts without a
 While Ø0 samples, a pmos holds its tail at vdd instead, so both input devices are off at the sampling instant
 whatever vs is. With the tail conducting there, the device on vs was on or off as vs stood above or below the
 preset vdac of 0.9 V, and its gate charge bent the held value by about 1.5 mV between the two halves of the
-range (0.65 to 0.88 LSB of bow). The tail is released when Ø0 opens, more than 1 us before the first comparison;
+range (0.65 to 0.88 LSB of bow, extracted core, clean-clone run of commit de78448). The tail is released when Ø0 opens, more than 1 us before the first comparison;
 at ss_cold the first comparison integrates for as long as the later ones (comparator bench, 204 to 224 ns
 against 197 to 219 ns in the second, extracted core, commit afd3d57) (doc/failures.md).
 
