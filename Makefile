@@ -34,15 +34,17 @@ test: cosim
 signoff: cosim
 	signoff run signoff/coquina.toml
 
-# block benches at the crossed corners, outside CI; the core benches go last
+# block benches at the crossed corners, outside CI; hold runs on the drawn core through crossed/core.toml
 CROSSINGS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ff_rc_high ss_rc_low
-BENCHES   ?= pga_loop opamp_cm pga_settle pga_thd phase dac_path dac_settle dac_error switch hold comparator
+BENCHES   ?= pga_loop opamp_cm pga_settle pga_thd phase dac_path dac_settle dac_error switch comparator
+CORE_BENCHES ?= hold
 
 # two ngspice runs at once at most, because the machine is shared
 crossed:
-	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	    xargs -n 2 -P 2 scripts/crossed_run.sh
-	$(PYTHON) scripts/crossed_table.py crossed/coquina.toml build/crossed/logs doc/crossed_corners.md
+	{ for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo crossed/coquina.toml $$bench $$corner; done; done; \
+	  for bench in $(CORE_BENCHES); do for corner in $(CROSSINGS); do echo crossed/core.toml $$bench $$corner; done; done; } | \
+	    xargs -n 3 -P 2 scripts/crossed_run.sh
+	$(PYTHON) scripts/crossed_table.py crossed/coquina.toml crossed/core.toml build/crossed/logs doc/crossed_corners.md
 
 # klayout.db and klayout.lay come with the python in PYTHON_EXE
 layout:

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from coquina import benchrun, channel, strike  # noqa: E402
-from coquina.ngspice import SimulationFailed  # noqa: E402
+from coquina.ngspice import GATE, SimulationFailed  # noqa: E402
 
 RANGE = 0
 LSB = 1.0 / 1024
@@ -60,7 +60,7 @@ def main():
     # each level's reference run is as long as its longest struck run
     lengths = {name: min(size, sum(case[0] == name for case in cases())) for name in LEVELS}
     references = setting.convert_runs([[channel.Frame(LEVELS[name])] * lengths[name] for name in LEVELS], RANGE,
-                                      "unstruck", edges=True)
+                                      "unstruck", edges=True, priority=GATE)
     unstruck = {name: codes for name, (codes, _) in zip(LEVELS, references)}
     edges = {name: figures for name, (_, figures) in zip(LEVELS, references)}
     for name, level in LEVELS.items():

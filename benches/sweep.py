@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from coquina import benchrun, channel, linearity  # noqa: E402
-from coquina.ngspice import SimulationFailed  # noqa: E402
+from coquina.ngspice import GATE, SimulationFailed  # noqa: E402
 
 RANGES = {"coarse": 0, "fine": 1}
 
@@ -21,7 +21,7 @@ def main(name):
     setting = benchrun.Setting()
 
     ends = linearity.end_levels(channel.FULL_SCALE[gain_select])
-    low_code, high_code = setting.convert([channel.Frame(level) for level in ends], gain_select, "ends")
+    low_code, high_code = setting.convert([channel.Frame(level) for level in ends], gain_select, "ends", GATE)
     line = linearity.EndLine(ends[0], low_code, ends[1], high_code)
     levels = line.inner_levels()
     codes = setting.convert([channel.Frame(level) for level in levels], gain_select, "inner")

@@ -4,11 +4,11 @@ import concurrent.futures
 import os
 import pathlib
 
-from . import channel
+from . import channel, ngspice
 
-# frames a run; each run pays about 20 s of set-up and 8 us of reset, and runs of one bench go in parallel
+# frames a run; each run pays about 20 s of set-up and 8 us of reset. Every run of a bench is handed to the
+# queue at once, and the queue starts it when a core is free
 FRAMES_PER_RUN = 3
-PARALLEL_RUNS = 4
 
 
 class Setting:
@@ -18,12 +18,12 @@ class Setting:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
 
-    def convert_runs(self, runs, gain_select, tag, edges=False):
+    def convert_runs(self, runs, gain_select, tag, edges=False, priority=ngspice.LATER):
         """Codes of each run, a list of frame lists. Returns [(codes, figures)] in the order of runs."""
         jobs = [channel.Run(tuple(frames), gain_select, edges=edges) for frames in runs]
-        with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
             done = list(pool.map(lambda pair: channel.convert(pair[1], self.folder, f"{tag}{pair[0]}", self.header,
-                                                              self.netlist, self.vdd), enumerate(jobs)))
+                                                              self.netlist, self.vdd, priority), enumerate(jobs)))
         results = []
         for index, (frames_done, figures) in enumerate(done):
             for code, code_range in frames_done:
@@ -32,7 +32,7 @@ class Setting:
             results.append(([code for code, _ in frames_done], figures))
         return results
 
-    def convert(self, frames, gain_select, tag):
+    def convert(self, frames, gain_select, tag, priority=ngspice.LATER):
         """Codes of a list of frames, in runs of at most FRAMES_PER_RUN."""
         runs = [frames[start:start + FRAMES_PER_RUN] for start in range(0, len(frames), FRAMES_PER_RUN)]
-        return [code for codes, _ in self.convert_runs(runs, gain_select, tag) for code in codes]
+        return [code for codes, _ in self.convert_runs(runs, gain_select, tag, priority=priority) for code in codes]

@@ -164,7 +164,7 @@ def frame_code(figures, index, vdd):
     return code, int(figures[f"code_range_f{index}"] > 0.5 * vdd)
 
 
-def convert(run, folder, name, header, netlist, vdd):
+def convert(run, folder, name, header, netlist, vdd, priority=ngspice.LATER):
     """Simulate run in folder. Returns ([(code, code_range) for each frame], figures)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -177,5 +177,5 @@ def convert(run, folder, name, header, netlist, vdd):
         pass
     path = folder / f"{name}.sp"
     path.write_text(deck(run, header, netlist))
-    figures = ngspice.run(path, figure_names(run), minutes=60)
+    figures = ngspice.run(path, figure_names(run), minutes=60, priority=priority)
     return [frame_code(figures, index, vdd) for index in range(len(run.frames))], figures

@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, against the
 specification and its locked limits. Each finding below was fixed in the plan, and no limit was
 eased. Findings 14 to 26 were found on the first build, by simulating its netlists and by reading
-them. The last column names the bench, row or test of this repository that covers the finding.
+them. Findings 27 to 33 were found on the build that met every locked transistor row at its three
+corners (commit 9f0ffe3), by whole-channel conversions, Icarus runs and crossed-corner runs, and
+findings 34 to 41 on the same build, against CI's time, the machine's memory and the accuracy of
+the model's rows. The last column names the bench, row or test of this repository that covers the
+finding; a finding whose bench is not built yet is marked as not covered yet.
 Rows of signoff/coquina.toml that are not locked are the project's own.
 
 .. list-table::
@@ -184,6 +188,109 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - minor
      - dac_error covers taps near 64, 128, 896 and 960
      - bench dac_error at ss_cold
+   * - 27
+     - A bias dropout shorter than one clock period (ibias off from 20.50 us to 21.90 us, inside
+       cycle 5 of the first frame at tt) was never seen by the bias synchroniser, and code 872 went
+       out with valid high against 900.
+     - serious
+     - bias_ok low at any instant of a frame marks the frame invalid, through a flag set
+       asynchronously and cleared only at a frame start; a frame whose tracking began before the
+       op-amp recovered is invalid too
+     - not covered yet: the dropout frame of bench nobias and the logic bench
+   * - 28
+     - valid rises again for an already published code when the bias returns.
+     - serious
+     - the published code is withdrawn while bias is absent, so a code is presented with valid once
+     - not covered yet: the logic bench
+   * - 29
+     - The range synchroniser has no reset, so g8 is unknown after the two reset edges, and the RTL
+       bench checks only after three.
+     - minor
+     - rst_n resets the range synchroniser; the bench checks after exactly two edges
+     - not covered yet: the Icarus reset test (row logic_reset)
+   * - 30
+     - At the crossings the DAC and the sampling switch leak: at fs_hot dac_tap_leakage 2.38 LSB,
+       dac_error_bow 2.58 LSB and switch_leakage 510 pA, and the list of crossings left out ff at
+       125 C and 1.71 V.
+     - serious
+     - off paths that stay off at 1.71 V and 125 C, with dac_settling and dac_switch_path kept at
+       ss_cold
+     - not covered yet: crossed_corners in signoff/pending
+   * - 31
+     - Re-running the linearity benches inside each sweep for the model's parameters would add
+       about four CPU-hours to a sign-off.
+     - serious
+     - the model bench and each sweep take the model's parameters from short decks of the same
+       blocks at their own corner
+     - not covered yet: the model bench and agree_lsb of the sweeps
+   * - 32
+     - The specification names a StrongARM comparator, and the core uses a double-tail comparator.
+     - decision
+     - the double-tail comparator is accepted, because a StrongARM whose tail is current-limited
+       to integrate for 50 ns cannot hold its outputs at the rails (finding 19)
+     - bench comparator at every corner and crossing
+   * - 33
+     - A strike on the op-amp's compensation node just before sampling moves vpga by about
+       4.8 mV and may leave more than 2 LSB at sampling (estimated).
+     - minor
+     - not covered by the sample-and-hold row; listed for the later radiation work
+     - not covered: opamp_strike in signoff/pending
+   * - 34
+     - Power with the synthesised logic as kit cells in the whole-channel deck would cost about
+       1,500 to 1,900 s of CPU on the sign-off's serial path.
+     - serious
+     - the logic's share comes from its own deck of the synthesised netlist; the analog share
+       stays the whole-channel deck with the cosimulated logic
+     - not covered yet: row power
+   * - 35
+     - The model's agreement with the transistors does not close with an operating point of the
+       DAC, the comparator's offset at two levels and a pedestal deck at default tolerance.
+     - serious
+     - an agreement budget; the DAC at the comparison instant at the sweep's taps, the
+       comparator's trip point at three levels, the pedestal at the hold bench's tolerances, the
+       PGA from .dc, run beside the sweep's first run
+     - not covered yet: rows model_agreement_*
+   * - 36
+     - Both configurations at once could hold 20 to 30 whole-channel runs, more than the
+       machine's 24 GB, which has no swap.
+     - serious
+     - the project's queue starts a command bench's ngspice run only while fewer simulators than
+       cores run, and the core's configuration takes two of signoff's slots; peak memory at most
+       16 GB
+     - the clean-clone CI's peak memory (scripts/bench_cost.py, README)
+   * - 37
+     - With the hold rows judged once, in signoff/core.toml, `make crossed` would lose the hold
+       bench at every crossing.
+     - serious
+     - crossed/core.toml carries the crossings for the core's configuration, and `make crossed`
+       runs hold through it
+     - `make crossed`; the crossed-corner table's hold rows
+   * - 38
+     - The plan gave the sweep's end levels as 0.4375 V and 1.3625 V; the sweep converts at
+       0.4625 V and 1.3375 V (taps 64 and 960).
+     - minor
+     - the plan's text fixed; the model's decks take the sweep's own levels and taps
+     - not covered yet: rows model_agreement_*
+   * - 39
+     - The model's noise sources left out the comparator's, so its SNDR would read about 0.5 dB
+       high.
+     - minor
+     - the comparator's input-referred noise is a model parameter, estimated from its first stage
+     - not covered yet: row model_sndr_fine
+   * - 40
+     - The sign-off left cores idle at its end and ran the hold bench twice: the strike bench's
+       chain was two thirds of the sign-off, and the core's configuration ran after the channel's.
+     - serious
+     - both configurations at once, hold judged once in the core's, every ngspice run of a
+       command bench handed to a queue at once with the runs that others wait on first
+     - the clean-clone CI's wall time and the README's table of bench costs
+   * - 41
+     - The channel's codes move with ngspice's tolerance by more than the model's agreement budget
+       allowed: at reltol = 1e-4 two inner levels of the fine sweep at tt converted one code lower.
+     - serious
+     - the agreement budget gives numerics 0.6 LSB; a level where model and transistors differ by
+       two codes is converted again at reltol = 1e-4 outside CI
+     - doc/tolerance.md; not covered yet: rows model_agreement_*
 
 Checked and found to close in the plan: the power table, the SNDR noise table, the strike
 arithmetic (1.30 mV, 1.49 LSB with low MIM capacitance), phase ordering and bit timing, PGA

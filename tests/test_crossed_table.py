@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import crossed_table
 
-CONFIG = ROOT / "crossed" / "coquina.toml"
+CONFIGS = [ROOT / "crossed" / "coquina.toml", ROOT / "crossed" / "core.toml"]
 LOGS = ROOT / "tests" / "cases" / "crossed"
 
 
@@ -19,7 +19,7 @@ def result_line(text, row):
 # the phase log is a run of a copy of the deck with an unknown subcircuit, and the hold log a run whose deck
 # could not find its include
 def test_captured_logs():
-    text, failures = crossed_table.table(CONFIG, LOGS)
+    text, failures = crossed_table.table(CONFIGS, LOGS)
     cells = result_line(text, "pga_phase_margin").split(" | ")
     assert cells[1] == "at least 60 deg"
     assert cells[2] == "79.03 met"
@@ -44,21 +44,21 @@ def test_garbled_row_fails(tmp_path):
     text = (LOGS / "pga_loop.ss_hot.log").read_text().replace("79.02773 deg", "79.0x deg")
     (tmp_path / "pga_loop.ss_hot.log").write_text(text)
     with pytest.raises(ValueError):
-        crossed_table.table(CONFIG, tmp_path)
+        crossed_table.table(CONFIGS, tmp_path)
 
 
 def test_row_of_another_corner_fails(tmp_path):
     text = (LOGS / "pga_loop.ss_hot.log").read_text()
     (tmp_path / "pga_loop.sf_hot.log").write_text(text)
     with pytest.raises(ValueError):
-        crossed_table.table(CONFIG, tmp_path)
+        crossed_table.table(CONFIGS, tmp_path)
 
 
 def test_unfinished_or_missing_logs_fail(tmp_path):
     with pytest.raises(ValueError):
-        crossed_table.table(CONFIG, tmp_path)
+        crossed_table.table(CONFIGS, tmp_path)
 
     text = (LOGS / "pga_loop.ss_hot.log").read_text()
     (tmp_path / "pga_loop.ss_hot.log").write_text(text.rsplit("exit", 1)[0])
     with pytest.raises(ValueError):
-        crossed_table.table(CONFIG, tmp_path)
+        crossed_table.table(CONFIGS, tmp_path)

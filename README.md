@@ -119,7 +119,8 @@ OPEN means that everything that failed is on the open list.
 Every row of signoff/coquina.limits.toml, and the project's own rows of signoff/coquina.toml, is judged by
 `signoff run signoff/coquina.toml` at tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high res and cap) and
 ff_hot (1.89 V, 125 C, low res and cap), unless the row names its corners. The drawn core has its own
-configuration, signoff/core.toml, described under Layout.
+configuration, signoff/core.toml, described under Layout, which judges the hold bench's two rows on the
+extracted core; signoff/coquina.toml would simulate the same extracted core again, so it does not run hold.
 
 | Bench | Kind | Measures |
 |---|---|---|
@@ -130,7 +131,7 @@ configuration, signoff/core.toml, described under Layout.
 | pga_thd, pga_loop, opamp_cm, pga_settle | deck | PGA distortion at both gains with the core tracking, loop phase margin by Middlebrook's injection, op-amp gain over input common mode, settling onto a held charge |
 | switch, phase | deck | switch on-resistance and leakage, phase delays |
 | comparator | deck | trip point by a successive-approximation search at seven levels from 0.4 V to 1.4 V with vdac held on 16 pF (from the second comparison, because vs first meets C1 and C2 together in the first), then decisions at 0.25 LSB either side: decision and integration time, held outputs, wrong decisions, kickback, trip-point bow after endpoint correction |
-| hold | deck | the core driven by the PGA at gain 1, at nine levels, with vdac on the preset tap through sampling and 5 mV above the level from the first comparison: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
+| hold (signoff/core.toml) | deck | the core driven by the PGA at gain 1, at nine levels, with vdac on the preset tap through sampling and 5 mV above the level from the first comparison: held vs at each comparison against vin at sampling, bow after endpoint correction and drift over a conversion |
 | dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
 
 The hold, dac_error and comparator benches hold the three shares of the sweep's linearity budget (0.2, 0.5
@@ -143,11 +144,14 @@ start of the next frame's six track cycles. The logic runs in ngspice through d_
 the analog blocks through bridges with 5 ns edges that drive inverters inside each block. Noise is absent
 from these transients. Channel runs use ngspice's default tolerances with KLU, trapezoidal integration and
 no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave codes within 1 of
-the default run (doc/tolerance.md).
+the default run, and the fine sweep's eight levels at tt and ff_hot converted again at reltol = 1e-4 moved by
+at most one code (doc/tolerance.md, `scripts/tolerance.py`).
 
 Each block's bench was also run once, outside CI, at eight corners that cross process, supply,
-temperature and the resistor and capacitor corner (`make crossed`, configuration crossed/coquina.toml).
-doc/crossed_corners.md has the table; the rows missed there are on the open list.
+temperature and the resistor and capacitor corner (`make crossed`). crossed/corners.toml holds the
+crossings, crossed/coquina.toml adds them to the channel's configuration and crossed/core.toml to the core's,
+through which the hold bench runs. doc/crossed_corners.md has the table; the rows missed there are on the
+open list.
 
 The measurement code (endpoint fit and level placement, THD, strike moves, reading ngspice's output) and
 the logic's reset, first-frame, range-change and bias cases are tested by `make test`.
@@ -238,8 +242,8 @@ and top, it carried the latch's edges onto vs through the pair and raised the ki
 | benches/ | ngspice decks and the whole-channel command benches |
 | coquina/ | measurement code: endpoint fit and level placement, THD, strike moves, ngspice runs |
 | layout/ | the klayout.db script that draws the core, and its plot |
-| scripts/ | the DAC generator, the README's results table, the crossed-corner runs and their table |
+| scripts/ | the DAC generator, the README's results and cost tables, the usage log of a sign-off, the crossed-corner runs and their table, the tolerance reruns of a sweep |
 | tests/ | pytest cases, the RTL bench, inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open list |
-| crossed/ | the configuration of the crossed corners, run outside CI by `make crossed` |
+| crossed/ | the crossed corners and the configurations that add them to the channel's and the core's, run outside CI by `make crossed` |
 | doc/ | the design review, the design failures, the tolerance check, the crossed-corner table and the plot of the drawn core |
