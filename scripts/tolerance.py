@@ -3,11 +3,13 @@
 Usage: python3 scripts/tolerance.py SWEEP_FOLDER [RELTOL]
 
 SWEEP_FOLDER is a run folder of benches/sweep.py (for example build/signoff/coquina/spec/sweep_fine/tt). Each of
-its decks is copied with the tolerance added and run beside the original, and the codes of both are printed
+its decks is copied with the tolerance added and run beside the original, with the start-up file that signoff
+wrote for the sweep (one thread, the kit's behaviour mode, no model check), and the codes of both are printed
 frame by frame, in the order of the sweep's own listing.
 """
 
 import concurrent.futures
+import os
 import pathlib
 import re
 import sys
@@ -46,6 +48,10 @@ def main(argv):
     if len(listing) != 8:
         raise ValueError(f"{folder}/command.log lists {len(listing)} levels, not 8")
     vdd = float(re.search(r"vdd=(\S+)", (folder / "header.spice").read_text()).group(1))
+    start_up = folder.parents[2] / "spice"
+    if not (start_up / ".spiceinit").is_file():
+        raise ValueError(f"{start_up}/.spiceinit is missing: give a run folder of signoff")
+    os.environ |= {"SPICE_USERINIT_DIR": str(start_up), "OMP_NUM_THREADS": "1"}
 
     paths = [tighter(folder, name, reltol) for name in DECKS]
     with concurrent.futures.ThreadPoolExecutor(len(paths)) as pool:
