@@ -52,9 +52,8 @@ def check(log):
         raise SimulationFailed(f"ngspice: {line.strip()[:200]}")
 
 
-def running(names=SIMULATORS, proc="/proc"):
-    """Processes of the machine with one of names that have not exited."""
-    count = 0
+def simulators(names=SIMULATORS, proc="/proc"):
+    """(pid, name, fields of its stat after the name) of each process with one of names that has not exited."""
     for entry in os.scandir(proc):
         if not entry.name.isdigit():
             continue
@@ -64,10 +63,14 @@ def running(names=SIMULATORS, proc="/proc"):
         except OSError:
             continue
         name = stat[stat.find("(") + 1:stat.rfind(")")]
-        state = stat[stat.rfind(")") + 2:stat.rfind(")") + 3]
-        if name in names and state not in ("Z", "X"):
-            count += 1
-    return count
+        fields = stat[stat.rfind(")") + 2:].split()
+        if name in names and fields and fields[0] not in ("Z", "X"):
+            yield int(entry.name), name, fields
+
+
+def running(names=SIMULATORS, proc="/proc"):
+    """How many processes of the machine with one of names have not exited."""
+    return sum(1 for _ in simulators(names, proc))
 
 
 def started_at(pid, proc="/proc"):
@@ -94,9 +97,11 @@ def head(queue):
     return min(waiting, default=None)
 
 
-def admit(start, priority=LATER, cores=None, count=running, queue=QUEUE, poll=POLL_SECONDS):
+def admit(start, priority=LATER, cores=None, count=None, queue=None, poll=POLL_SECONDS):
     """Call start() once this waiter heads the queue and fewer than cores simulators run; return its result."""
     cores = cores or len(os.sched_getaffinity(0))
+    count = count or running
+    queue = queue or QUEUE
     queue.mkdir(parents=True, exist_ok=True)
     me = os.getpid()
     ticket = queue / f"{priority}-{time.time_ns():020d}-{me}-{started_at(me)}-{threading.get_ident()}"

@@ -15,7 +15,7 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from coquina.ngspice import SIMULATORS  # noqa: E402
+from coquina.ngspice import simulators  # noqa: E402
 
 TICKS = os.sysconf("SC_CLK_TCK")
 PAGE_MB = os.sysconf("SC_PAGE_SIZE") / 2 ** 20
@@ -30,27 +30,17 @@ def used_mb(meminfo="/proc/meminfo"):
     return (fields["MemTotal"] - fields["MemAvailable"]) / 1024
 
 
-def processes(proc="/proc"):
+def processes():
     """(pid:start, name, cpu seconds, rss MB, folder) of every simulator that is running."""
     found = []
-    for entry in os.scandir(proc):
-        if not entry.name.isdigit():
-            continue
+    for pid, name, fields in simulators():
         try:
-            with open(os.path.join(entry.path, "stat")) as stat_file:
-                stat = stat_file.read()
-            name = stat[stat.find("(") + 1:stat.rfind(")")]
-            if name not in SIMULATORS:
-                continue
-            fields = stat[stat.rfind(")") + 2:].split()
-            if fields[0] in ("Z", "X"):
-                continue
             cpu = (int(fields[11]) + int(fields[12])) / TICKS
             rss = int(fields[21]) * PAGE_MB
-            folder = os.readlink(os.path.join(entry.path, "cwd"))
+            folder = os.readlink(f"/proc/{pid}/cwd")
         except (OSError, IndexError, ValueError):
             continue
-        found.append((f"{entry.name}:{fields[19]}", name, cpu, rss, folder))
+        found.append((f"{pid}:{fields[19]}", name, cpu, rss, folder))
     return found
 
 

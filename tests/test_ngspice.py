@@ -85,14 +85,20 @@ def test_waiter_lets_an_earlier_one_go(tmp_path):
     assert started == [1]
 
 
-def test_run_reads_figures(tmp_path):
+@pytest.fixture
+def idle_machine(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "running", lambda: 0)
+    monkeypatch.setattr(ngspice, "QUEUE", tmp_path / "queue")
+
+
+def test_run_reads_figures(tmp_path, idle_machine):
     deck = tmp_path / "rc.sp"
     deck.write_text("rc\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nlet vb = v(b)\n"
                     "echo \"vb = $&vb\"\n.endc\n.end\n")
     assert ngspice.run(deck, ["vb"]) == {"vb": pytest.approx(0.75)}
 
 
-def test_run_that_overruns_fails(tmp_path):
+def test_run_that_overruns_fails(tmp_path, idle_machine):
     deck = tmp_path / "slow.sp"
     deck.write_text("slow\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.tran 1n 100m\n.meas tran vb max v(b)\n.end\n")
     with pytest.raises(ngspice.SimulationFailed, match="not finished"):

@@ -82,3 +82,9 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | `.options bypass=1` moved the settling figure from 0.031 to 0.119 LSB on the first-cut DAC. | Devices whose terminals moved less than the tolerance keep their old charge. | No bypass in any deck of the DAC or the channel. |
 | vdac carried 17.2 pF against 16.15 pF on vs. | 64 column gates of 40 um hung 371 um2 of junction on vdac. | Narrower gates (148 um2) and MIM units of 22.0 um: 16.14 pF at tt. |
 | At the crossed corner fs_hot (fs, 1.71 V, 125 C), dac_tap_leakage was 2.38 LSB and dac_error_bow 2.58 LSB, a smooth bow along the string (doc/crossed_corners.md). | The off lvt pfet tap switches leak through their channels when a tap or line is near 1.4 V: at 1.71 V the gate stands only 0.31 V above it, and the kit's fs corner shifts pfet_01v8_lvt's threshold by +0.155 V against +0.09 V at ff. An 8 um by 0.35 um device leaked 16.4 nA at 1.4 V (5.6 nA at ff, 1.71 V, 125 C; 62 pA at ff_hot), and about 13 nA a column line flowed from the top rows into the selected row. | Not mended. Long pfets in every pfet row met the leakage (0.112 LSB) but raised dac_settling at ss_cold to 0.41 LSB, and rows of 0.5 um that kept settling broke dac_switch_path (2.53 kOhm at ss_cold); four sizings were run at fs_hot and ss_cold and reverted. Open: a lower vrefp, or column lines split so that the top rows never drive the middle rows' pfets. |
+
+## Sign-off run
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model, the logic's bench and flow, the power total and the datasheet, built on this channel in one piece, never landed: three submissions of that work were cut off at CI's 7,200 s, and its last clean-clone run here passed only after 7,545 s (those commits are not in this repository). | Together with the channel's benches they held about 54,000 s of ngspice CPU. The channel's own sign-off (commit 9f0ffe3, 36,305 s of CPU) also left cores idle: the strike bench started only after the first eight sweep runs, waited for its unstruck references and ran its struck runs in two waves, a chain of two thirds of the sign-off; the hold bench ran on the same extracted core in both configurations, and the core's configuration ran after the channel's. | Every ngspice run of a command bench is handed to a machine-wide queue at once (coquina/ngspice.py), which starts it while fewer simulators than cores run, runs that others wait on first; both configurations run at once; hold is judged in the core's configuration alone; the rest of the specification lands in parts, each within its CPU budget (README, CI time and memory). |
