@@ -183,6 +183,32 @@ opens. Device bypass, and ngspice's usual trtol of 7 in place of the 1 that it s
 devices, each cut the cost, and each moved the held value by 0.3 mV to 2 mV, so neither is used
 (doc/failures.md).
 
+## CI time and memory
+
+.ci/run builds and tests, then runs both configurations at once: `signoff run -j 24 signoff/coquina.toml`
+and `signoff run -j 2 signoff/core.toml`, each into its own log, which CI prints when that configuration
+ends. The hold bench runs only in the core's configuration. Each command bench (sweep_fine, sweep_coarse,
+strike) hands all of its ngspice runs at once to the project's queue (coquina/ngspice.py), which starts a run
+only while fewer simulators than cores run on the machine, signoff's own deck runs included. Runs that
+others wait on start first: a sweep's two end levels, which place its six inner levels, and the strike
+bench's unstruck references, whose edges place the strikes. The rest start in order of arrival. The 24 slots
+of the channel's configuration hold its 14 command-bench runs and the decks beside them. The decks are not
+queued, so they start first and the queued runs fill the cores as they end. Every process of the sign-off
+runs with glibc's transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1): on one whole-channel
+conversion beside a running sign-off, the same 22,218 Newton iterations took 348 s of CPU against 377 s.
+
+A whole-channel run holds about 0.73 GB. The queue starts at most one whole-channel run a core, and the
+channel's whole-channel decks (nobias at three corners and power) add four, so at most 12 whole-channel runs
+hold memory at once (about 9 GB) beside block decks of 0.3 GB or less. .ci/run fails when the machine's
+memory in use passes 16 GB.
+
+scripts/usage_log.py reads the CPU time, resident memory and working folder of every simulator once a second
+while the sign-off runs, and scripts/bench_cost.py sums them by bench. A process's last second is not
+counted.
+
+<!-- cost: begin -->
+<!-- cost: end -->
+
 ## Comparator
 
 The specification names a StrongARM comparator. The core uses a double-tail comparator instead, because a
