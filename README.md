@@ -32,7 +32,7 @@ section 3.1).
 ## Results
 
 <!-- results: begin -->
-Figures from the sign-off run of .ci/run on a clean clone of commit c003c1a (tt, ss_cold, ff_hot and five mismatch samples at tt). Every bench whose circuit contains the core simulates the core's extracted netlist, and every other block from its schematic, which is why sign-off's status reads 'on the schematic'. 'Worst' is the worst value over the corners or samples that the row names.
+Figures from the sign-off run of .ci/run on a clean clone of commit a08da06 (tt, ss_cold, ff_hot and five mismatch samples at tt; signoff/coquina.toml, then signoff/core.toml for the drawn core's hold rows). Every bench whose circuit contains the core simulates the core's extracted netlist, and every other block from its schematic, which is why sign-off's status reads 'on the schematic'. 'Worst' is the worst value over the corners or samples that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,8 +60,6 @@ Figures from the sign-off run of .ci/run on a clean clone of commit c003c1a (tt,
 | Whole channel with ibias = 0: highest level of valid around the first publish | at most 0.2 V | 0 V | tt | met on the schematic |
 | Core switches, signal from 0.4 V to 1.4 V: worst on-resistance | at most 2 kOhm | 1.5933 kOhm | ss_cold | met |
 | Sampling switch off, 0.1 V across it: worst leakage | at most 100 pA | 6.3411 pA | ff_hot | met |
-| Core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.15478 LSB | ss_cold | met on the schematic |
-| Core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.070349 LSB | ff_hot | met on the schematic |
 | Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | 306 ns | ss_cold | met on the schematic |
 | Comparator: least integration time before regeneration, over levels | at least 50 ns | 102.81 ns | ff_hot | met on the schematic |
 | Comparator: wrong decisions at 0.25 LSB either side of its trip point, over levels | at most 0 | 0 | tt | met on the schematic |
@@ -78,6 +76,8 @@ Figures from the sign-off run of .ci/run on a clean clone of commit c003c1a (tt,
 | PGA at gain 8 reconnected to a held charge at the other extreme: error after 12 us | at most 0.25 LSB | 0 LSB | ss_cold | met on the schematic |
 | Whole channel: largest code move from a 20.74 fC strike on vdac in the bit 9 comparison, column gates open | at most 2 LSB | 2 LSB | ss_cold | met on the schematic |
 | Strike bench: code move of a frame struck by nothing, against the unstruck frame at the same position | at most 0 LSB | 0 LSB | tt | met on the schematic |
+| Drawn core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.15478 LSB | ss_cold | met |
+| Drawn core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.070349 LSB | ff_hot | met |
 <!-- results: end -->
 
 The open items, with their figures and reasons, are listed in signoff/pending, which CI prints.
@@ -144,8 +144,9 @@ start of the next frame's six track cycles. The logic runs in ngspice through d_
 the analog blocks through bridges with 5 ns edges that drive inverters inside each block. Noise is absent
 from these transients. Channel runs use ngspice's default tolerances with KLU, trapezoidal integration and
 no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave codes within 1 of
-the default run, and the fine sweep's eight levels at tt and ff_hot converted again at reltol = 1e-4 moved by
-at most one code (doc/tolerance.md, `scripts/tolerance.py`).
+the default run (doc/tolerance.md). `scripts/tolerance.py` converts a sweep's eight levels again at reltol =
+1e-4 from the decks of its run folder; that rerun of the fine sweep at tt and ff_hot has not been made on
+this build (open list).
 
 Each block's bench was also run once, outside CI, at eight corners that cross process, supply,
 temperature and the resistor and capacitor corner (`make crossed`). crossed/corners.toml holds the
@@ -195,7 +196,8 @@ bench's unstruck references, whose edges place the strikes. The rest start in or
 of the channel's configuration hold its 14 command-bench runs and the decks beside them. The decks are not
 queued, so they start first and the queued runs fill the cores as they end. Every process of the sign-off
 runs with glibc's transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1): on one whole-channel
-conversion beside a running sign-off, the same 22,218 Newton iterations took 348 s of CPU against 377 s.
+conversion, both copies at once beside a clean-clone sign-off run of commit c87a11b, the same 22,218 Newton
+iterations took 348 s of CPU against 377 s, and in the sign-off the block decks took 15 % to 25 % less CPU.
 
 A whole-channel run holds about 0.73 GB. The queue starts at most one whole-channel run a core, and the
 channel's whole-channel decks (nobias at three corners and power) add four, so at most 12 whole-channel runs
@@ -207,6 +209,34 @@ while the sign-off runs, and scripts/bench_cost.py sums them by bench. A process
 counted.
 
 <!-- cost: begin -->
+Generated by scripts/bench_cost.py from build/usage.log of the clean-clone run of .ci/run on commit a08da06 (empty HOME, 8 cores, nothing else running apart from one unit-test deck of about 1 s, the row 'outside sign-off'). Times are seconds from the start of the sign-off.
+
+| Bench | Runs | CPU (s) | Longest run folder, first start to last end (s) | Started at (s) | Ended at (s) | Peak memory (GB) |
+|---|---|---|---|---|---|---|
+| core drc | 1 | 2 | 2 | 2 | 4 | 0.08 |
+| coquina cells | 1 | 1 | 0 | 3 | 3 | 0.07 |
+| coquina nobias | 3 | 937 | 481 | 4 | 485 | 2.09 |
+| coquina pga_loop | 3 | 3 | 2 | 4 | 6 | 0.27 |
+| coquina pga_thd | 3 | 67 | 36 | 4 | 40 | 0.44 |
+| coquina power | 1 | 547 | 750 | 4 | 754 | 0.70 |
+| core cells | 1 | 1 | 1 | 5 | 6 | 0.07 |
+| coquina switch | 1 | 0 | 0 | 6 | 6 | 0.02 |
+| coquina comparator | 3 | 1,323 | 635 | 7 | 642 | 0.30 |
+| core hold | 3 | 1,258 | 597 | 8 | 1,019 | 0.17 |
+| coquina phase | 3 | 141 | 70 | 37 | 107 | 0.30 |
+| coquina dac_path | 2 | 393 | 386 | 101 | 487 | 1.30 |
+| coquina dac_settle | 1 | 139 | 216 | 108 | 324 | 0.65 |
+| coquina dac_error | 3 | 530 | 268 | 325 | 621 | 1.81 |
+| coquina opamp_cm | 3 | 1 | 0 | 480 | 482 | 0.02 |
+| coquina pga_settle | 1 | 5 | 7 | 483 | 490 | 0.09 |
+| coquina sweep_coarse | 9 | 5,961 | 2,860 | 595 | 4,022 | 2.79 |
+| coquina sweep_fine | 24 | 16,125 | 4,297 | 606 | 5,999 | 4.18 |
+| coquina strike | 24 | 17,166 | 4,155 | 612 | 5,611 | 4.18 |
+| outside sign-off | 1 | 1 | 1 | 834 | 835 | 0.01 |
+| core fault c1_unit_on_c2 | 1 | 1 | 1 | 1,024 | 1,025 | 0.07 |
+| coquina fault miller_quarter | 4 | 3 | 1 | 6,002 | 6,003 | 0.30 |
+
+That run took 6,058 s of wall time in all (6,003 s of sign-off), with 44,599 s of ngspice CPU, so its wall time is below the CPU divided by 7.6 plus 300 s (6,168 s). At most 12 simulators ran at once, and the machine's memory in use peaked at 6.20 GB. The sweeps' and the strike's longest run folder includes the time that their runs waited in the queue. On this machine a whole-channel Newton iteration cost 15.6 ms with eight runs at once and without huge pages (a clean-clone run of commit c87a11b, stopped at 3,529 s), against 9.6 ms alone in the design review's measurement, so the same sign-off needs about 1.5 times the CPU of that measurement.
 <!-- cost: end -->
 
 ## Comparator

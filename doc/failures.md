@@ -88,3 +88,5 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | Failure | Cause | Fix |
 |---|---|---|
 | The model, the logic's bench and flow, the power total and the datasheet, built on this channel in one piece, never landed: three submissions of that work were cut off at CI's 7,200 s, and its last clean-clone run here passed only after 7,545 s (those commits are not in this repository). | Together with the channel's benches they held about 54,000 s of ngspice CPU. The channel's own sign-off (commit 9f0ffe3, 36,305 s of CPU) also left cores idle: the strike bench started only after the first eight sweep runs, waited for its unstruck references and ran its struck runs in two waves, a chain of two thirds of the sign-off; the hold bench ran on the same extracted core in both configurations, and the core's configuration ran after the channel's. | Every ngspice run of a command bench is handed to a machine-wide queue at once (coquina/ngspice.py), which starts it while fewer simulators than cores run, runs that others wait on first; both configurations run at once; hold is judged in the core's configuration alone; the rest of the specification lands in parts, each within its CPU budget (README, CI time and memory). |
+| A clean-clone run of .ci/run on commit c87a11b was heading for about 7,800 s, above CI's 7,200 s; it was stopped at 3,529 s. | On this machine a whole-channel Newton iteration cost 15.6 ms with eight runs at once (11.1 ms with about five), against 9.6 ms alone in the design review's measurement; three quarters of it is device evaluation over about 0.7 GB of memory. | The sign-off runs with glibc's transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1): the same runs took 15 % to 25 % less CPU with the same iterations, and the run of commit a08da06 passed in 6,058 s. |
+| The tolerance reruns of the fine sweep stopped at ff_hot with "Pclm is not positive". | scripts/tolerance.py ran ngspice without signoff's start-up file, so the kit's behaviour mode, one thread and the skipped model check were missing. | The script sets SPICE_USERINIT_DIR to the sign-off folder's start-up file and one thread. |
