@@ -5,10 +5,11 @@ PYTHON_EXE  ?= python3
 NGSPICE_SRC ?= $(abspath $(dir $(shell readlink -f $(shell command -v ngspice)))/../share/ngspice/scripts/src)
 COSIM       := build/cosim
 RTL         := rtl/sar_cosim.sv rtl/sar.sv
+MODEL       := build/model/coquina.vvp
 
-.PHONY: all cosim convert test signoff crossed layout layout_plot clean
+.PHONY: all cosim model convert test signoff crossed layout layout_plot clean
 
-all: cosim layout
+all: cosim model layout
 
 cosim: $(COSIM)/sar_cosim.so
 
@@ -25,10 +26,17 @@ $(COSIM)/sar_cosim.so: $(RTL)
 	g++ --shared $(COSIM)/obj/verilator_shim.o $(COSIM)/obj/verilated.o $(COSIM)/obj/verilated_threads.o \
 	    $(COSIM)/obj/Vlng__ALL.a -pthread -lpthread -o $@
 
+# real-number model in icarus
+model: $(MODEL)
+
+$(MODEL): model/coquina.sv model/bench.sv rtl/sar.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ model/coquina.sv model/bench.sv rtl/sar.sv
+
 convert: cosim
 	$(PYTHON) benches/convert.py
 
-test: cosim
+test: cosim model
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim

@@ -15,7 +15,7 @@ VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 # a run starts only while fewer simulators than cores run on the machine, signoff's own deck runs included;
 # sixteen copies of one conversion on 8 cores took 96 s of cpu each, eight copies 85 s
-SIMULATORS = ("ngspice", "openroad", "klayout", "magicdnull", "netgen", "yosys")
+SIMULATORS = ("ngspice", "openroad", "klayout", "magicdnull", "netgen", "yosys", "vvp")
 QUEUE = pathlib.Path(__file__).resolve().parent.parent / "build" / "ngspice.queue"
 POLL_SECONDS = 2
 # waiters start by class, then in order of arrival; runs that other runs wait on (a sweep's end levels, the

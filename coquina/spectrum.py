@@ -55,3 +55,22 @@ def thd_dbc(samples, cycles, harmonics=HARMONICS):
     if distortion <= 0:
         raise ValueError("the record holds no harmonic at all, which a simulation never gives")
     return 10 * math.log10(distortion / fundamental)
+
+
+def sndr_db(samples, cycles):
+    """Signal to noise and distortion in dB, from a coherent record: every bin but DC and the signal's is noise."""
+    samples = numpy.asarray(samples, dtype=float)
+    points = len(samples)
+    if points < 64 or not numpy.all(numpy.isfinite(samples)):
+        raise ValueError(f"a record of {points} points, or with a value that is not finite, gives no SNDR")
+    if not 0 < cycles < points / 2 or math.gcd(cycles, points) != 1:
+        raise ValueError(f"{cycles} cycles in {points} points is not a coherent record")
+    # one-sided bins count twice, except nyquist's
+    power = 2 * power_bins(samples)
+    if points % 2 == 0:
+        power[-1] /= 2
+    signal = power[cycles]
+    rest = power[1:].sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise ValueError("the record holds no signal or no noise at all")
+    return 10 * math.log10(signal / rest)

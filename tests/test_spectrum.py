@@ -75,3 +75,48 @@ def test_non_uniform_time_fails(tmp_path):
     numpy.savetxt(tmp_path / "raw.txt", numpy.column_stack([times, numpy.append(samples, samples[0])]))
     with pytest.raises(ValueError):
         spectrum.read_wave(tmp_path / "raw.txt", 1221.47)
+
+
+SNDR_POINTS, SNDR_CYCLES = 4096, 127
+
+
+def sndr_tone(harmonics=None, noise=0.0, points=SNDR_POINTS, cycles=SNDR_CYCLES, seed=5):
+    phase = 2 * numpy.pi * cycles * numpy.arange(points) / points
+    wave = 512 + 400 * numpy.sin(phase)
+    for order, dbc in (harmonics or {}).items():
+        wave += 400 * 10 ** (dbc / 20) * numpy.sin(order * phase + 0.7)
+    return wave + numpy.random.default_rng(seed).normal(0, noise, points)
+
+
+def test_sndr_of_a_known_noise_floor():
+    # 400 rms / sqrt(2) against 2 rms: 43.0 dB; a factor of 2 in power would be 3 dB off
+    assert spectrum.sndr_db(sndr_tone(noise=2.0), SNDR_CYCLES) == pytest.approx(20 * math.log10(400 / math.sqrt(2) / 2), abs=0.15)
+
+
+def test_sndr_of_a_known_harmonic():
+    assert spectrum.sndr_db(sndr_tone({2: -50.0}), SNDR_CYCLES) == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("harmonics", [{2: -50.0, 3: -60.0}, {2: -60.0, 3: -50.0}])
+def test_sndr_sums_unequal_harmonics_in_either_order(harmonics):
+    assert spectrum.sndr_db(sndr_tone(harmonics), SNDR_CYCLES) == pytest.approx(-10 * math.log10(1e-5 + 1e-6), abs=0.01)
+
+
+def test_sndr_of_quantised_sine():
+    # ideal 10-bit quantiser, -0.5 dbfs: 6.02 n + 1.76 - 0.5
+    phase = 2 * numpy.pi * SNDR_CYCLES * numpy.arange(SNDR_POINTS) / SNDR_POINTS
+    codes = numpy.floor(512 + 512 * 10 ** (-0.5 / 20) * numpy.sin(phase))
+    assert spectrum.sndr_db(codes, SNDR_CYCLES) == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=0.3)
+
+
+@pytest.mark.parametrize("record, cycles", [
+    ([], SNDR_CYCLES),
+    (sndr_tone()[:32], 3),
+    (numpy.append(sndr_tone()[:-1], numpy.nan), SNDR_CYCLES),
+    (sndr_tone(), 128),
+    (sndr_tone(), 0),
+    (numpy.full(SNDR_POINTS, 512.0), SNDR_CYCLES),
+])
+def test_sndr_refuses_a_missing_or_garbled_record(record, cycles):
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(record, cycles)

@@ -40,3 +40,22 @@ class Corner:
 
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+
+
+def parameters(corner, folder, gain_selects, priority):
+    """Every block's parameters at corner, the blocks' decks started at once."""
+    import concurrent.futures
+
+    from . import comparator, dac, hold, pga
+
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = (pga, dac, hold, comparator)
+    with concurrent.futures.ThreadPoolExecutor(len(blocks)) as pool:
+        found = list(pool.map(lambda block: block.run(corner, folder, gain_selects, priority), blocks))
+    merged = {}
+    for figures in found:
+        for name, value in figures.items():
+            if name in merged:
+                raise ValueError(f"two blocks give parameter {name}")
+            merged[name] = value
+    return merged
