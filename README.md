@@ -124,7 +124,8 @@ extracted core; signoff/coquina.toml would simulate the same extracted core agai
 
 | Bench | Kind | Measures |
 |---|---|---|
-| sweep_fine, sweep_coarse | command | 8-level DC sweep of the whole channel: the end levels at ±0.875 of full scale, then six levels at code centres of the line through the end codes; code error after endpoint correction, offset |
+| sweep_fine, sweep_coarse | command | 8-level DC sweep of the whole channel: the end levels at ±0.875 of full scale, then six levels at code centres of the line through the end codes; code error after endpoint correction, offset; at the three corners, not in the mismatch samples, the model's codes for the same levels with parameters from the block decks at the same corner, run beside the end conversions, and the largest code difference (agree_lsb) |
+| model | command | the block decks at ss_cold for both ranges, then the model's SNDR from a 32,768-point FFT of a -0.5 dBFS sine at 1221.47 Hz (1601 cycles) on each range |
 | strike | command | 20.74 fC strikes (a pwl source on a double exponential of 5 ps rise and 100 ps fall, so that ngspice steps onto it) near codes 515 and 508, each frame against an unstruck frame of its level at the same position in its run: C1 after sampling, C2 mid-conversion, vs as the comparator's pair starts to conduct in the bit 9 comparison and 20 ns and 50 ns later, vs 20 ns into the bit 0 comparison, vdac in the bit 9 comparison, and a frame struck by nothing |
 | nobias | deck | the whole channel with ibias at 0: valid stays low |
 | power | deck | supply and reference power over the second frame |
@@ -145,8 +146,8 @@ the analog blocks through bridges with 5 ns edges that drive inverters inside ea
 from these transients. Channel runs use ngspice's default tolerances with KLU, trapezoidal integration and
 no device bypass. One tt conversion repeated at reltol = 2e-3 and with gear integration gave codes within 1 of
 the default run (doc/tolerance.md). `scripts/tolerance.py` converts a sweep's eight levels again at reltol =
-1e-4 from the decks of its run folder; that rerun of the fine sweep at tt and ff_hot has not been made on
-this build (open list).
+1e-4 from the decks of its run folder. At tt two inner levels of the fine sweep converted one code lower
+there, and at ff_hot all eight codes were the same (doc/tolerance.md).
 
 Each block's bench was also run once, outside CI, at eight corners that cross process, supply,
 temperature and the resistor and capacitor corner (`make crossed`). crossed/corners.toml holds the
@@ -154,8 +155,35 @@ crossings, crossed/coquina.toml adds them to the channel's configuration and cro
 through which the hold bench runs. doc/crossed_corners.md has the table; the rows missed there are on the
 open list.
 
-The measurement code (endpoint fit and level placement, THD, strike moves, reading ngspice's output) and
+The measurement code (endpoint fit and level placement, THD, SNDR, strike moves, reading ngspice's output, the block decks' fits), the model's equations and
 the logic's reset, first-frame, range-change and bias cases are tested by `make test`.
+
+## Model
+
+model/coquina.sv is a real-number model of the channel in SystemVerilog. It instantiates rtl/sar.sv
+unchanged and puts an equation in place of each analog block, with parameters from short ngspice decks of
+the same block at one corner (coquina/blocks/, decks in benches/model/). `make model` builds it in Icarus
+Verilog with model/bench.sv, which feeds it DC levels, one a frame, or a coherent sine, and coquina/model.py
+runs it. x is the bridge's differential input and i the comparison's index, 0 for bit 9 to 9 for bit 0.
+
+| Block | Equation | Parameters | Deck |
+|---|---|---|---|
+| PGA | vpga = p0 + p1 x + p2 x² + p3 x³ + n, within the rails | cubic fit over full scale; n, the rms at vpga from .noise over 1 Hz to 1 GHz, because the sample-and-hold samples the whole band | pga.sp: .dc and .noise of the PGA at the range's gain, from the 2 kOhm bridge, loaded by the tracking extracted core |
+| sample-and-hold | vs = vpga + h(vpga) + d(vpga) i / 9 + n, sampled 150 ns after trk falls | h and d quadratic in vpga - 0.9 V through 0.4625, 0.9 and 1.3375 V (the sweep's end levels and mid-scale): pedestal at the bit 9 comparison, drift to the bit 0 comparison; n = (kT / 16 pF)^1/2 | hold.sp: the extracted core driven by the PGA at the range's gain, reltol = 1e-5, one run a level |
+| DAC | vdac = tap[trial] | every tap from an operating point of the string, plus vdac's error at the comparison instant with the column gates open at the sweep's taps (64, 192, ..., 960), interpolated between them | dac.sp: string, switches and column gates with 16 pF and the comparator's input device, reltol = 1e-4 |
+| comparator | 1 when vs - vdac + n > t(vs) | t quadratic in vs - 0.9 V, trip points from a search at the same three levels; n from the first stage, σ² = 4kTγ / (gm T_int) + 2kT / (C A²) with A = gm T_int / C | comparator.sp: the extracted core with the phase generator, vdac held on 16 pF, reltol = 1e-6, one run a level |
+
+The noise figures from .noise and from the comparator's formula are estimates, not transient noise. The
+sine runs with every noise source on and a fixed seed. The sweeps convert their levels with the model
+noiseless, as the transistor runs are. At the end levels the transistors' value may lie anywhere inside its
+code, so the model's analog error against the transistors has to stay under 1 LSB there. That is shared as
+0.6 LSB for the channel's own numerical spread at default tolerance (doc/tolerance.md), 0.15 for the DAC, 0.1
+each for the pedestal and the trip point, and 0.05 for the PGA. A level where the two differ by two codes is
+converted again at reltol = 1e-4 outside CI (scripts/tolerance.py), and the result goes into doc/failures.md.
+
+The planted fault tests/faults/gain_nine.patch draws the PGA's inverting leg with two extra units above the
+gain-8 tap. The model bench then measures a fine-range gain of about 8.6 from the bridge, the -0.5 dBFS sine
+clips, and model_sndr_fine must fail.
 
 ## Simulation cost
 
@@ -295,8 +323,9 @@ and top, it carried the latch's edges onto vs through the pair and raised the ki
 |---|---|
 | cells/ | one SPICE subcircuit a block: opamp, pga_net, core, dac (written by scripts/gen_dac.py), phase, and the levels pga and coquina |
 | rtl/ | the SAR logic and its d_cosim wrapper |
-| benches/ | ngspice decks and the whole-channel command benches |
-| coquina/ | measurement code: endpoint fit and level placement, THD, strike moves, ngspice runs |
+| model/ | the real-number model of the channel and its bench |
+| benches/ | ngspice decks, the whole-channel command benches, the model bench and the model's block decks (model/) |
+| coquina/ | measurement code: endpoint fit and level placement, THD, SNDR, strike moves, ngspice runs, the model's runs and its block decks (blocks/) |
 | layout/ | the klayout.db script that draws the core, and its plot |
 | scripts/ | the DAC generator, the README's results and cost tables, the usage log of a sign-off, the crossed-corner runs and their table, the tolerance reruns of a sweep |
 | tests/ | pytest cases, the RTL bench, inputs in tests/cases/ and planted faults in tests/faults/ |
