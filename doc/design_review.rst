@@ -222,7 +222,8 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - serious
      - the model bench and each sweep take the model's parameters from short decks of the same
        blocks at their own corner
-     - not covered yet: the model bench and agree_lsb of the sweeps
+     - the model bench (about 280 s of CPU at ss_cold) and agree_lsb of the sweeps; their costs in
+       the README's table
    * - 32
      - The specification names a StrongARM comparator, and the core uses a double-tail comparator.
      - decision
@@ -249,7 +250,7 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - an agreement budget; the DAC at the comparison instant at the sweep's taps, the
        comparator's trip point at three levels, the pedestal at the hold bench's tolerances, the
        PGA from .dc, run beside the sweep's first run
-     - not covered yet: rows model_agreement_*
+     - rows model_agreement_* at the three corners; the README's table of the model's decks
    * - 36
      - Both configurations at once could hold 20 to 30 whole-channel runs, more than the
        machine's 24 GB, which has no swap.
@@ -270,13 +271,14 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        0.4625 V and 1.3375 V (taps 64 and 960).
      - minor
      - the plan's text fixed; the model's decks take the sweep's own levels and taps
-     - not covered yet: rows model_agreement_*
+     - rows model_agreement_*; the decks take the levels 0.4625, 0.9 and 1.3375 V and the
+       sweep's taps 64 to 960
    * - 39
      - The model's noise sources left out the comparator's, so its SNDR would read about 0.5 dB
        high.
      - minor
      - the comparator's input-referred noise is a model parameter, estimated from its first stage
-     - not covered yet: row model_sndr_fine
+     - row model_sndr_fine; cmp_noise of the comparator's deck
    * - 40
      - The sign-off left cores idle at its end and ran the hold bench twice: the strike bench's
        chain was two thirds of the sign-off, and the core's configuration ran after the channel's.
@@ -290,7 +292,8 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
      - serious
      - the agreement budget gives numerics 0.6 LSB; a level where model and transistors differ by
        two codes is converted again at reltol = 1e-4 outside CI
-     - doc/tolerance.md; not covered yet: rows model_agreement_*
+     - doc/tolerance.md (the fine sweep at tt and ff_hot at both tolerances); rows
+       model_agreement_*
 
 Checked and found to close in the plan: the power table, the SNDR noise table, the strike
 arithmetic (1.30 mV, 1.49 LSB with low MIM capacitance), phase ordering and bit timing, PGA

@@ -136,8 +136,9 @@ extracted core; signoff/coquina.toml would simulate the same extracted core agai
 | dac_path, dac_settle, dac_error | deck | tap-to-vdac path resistance of every row, tap leakage, settling of the bit 8 step up to the opening of the column gates, vdac against its ideal tap with the column gates open (bow after endpoint correction) |
 
 The hold, dac_error and comparator benches hold the three shares of the sweep's linearity budget (0.2, 0.5
-and 0.3 LSB). They run at tighter tolerances than the channel (reltol = 1e-5 and 1e-6), because a pedestal
-of a few fC on 16 pF is below the resolution of ngspice's default tolerance.
+and 0.3 LSB). The hold and comparator benches run at tighter tolerances than the channel (reltol = 1e-5 and 1e-6), because a
+pedestal of a few fC on 16 pF is below the resolution of ngspice's default tolerance. dac_error runs at the
+default tolerance (open list).
 
 A whole-channel run resets the channel once and converts up to three frames, each a single conversion of
 its own DC level. The bridge steps to the next level as the previous frame publishes its code, which is the

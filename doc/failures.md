@@ -90,3 +90,14 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | The model, the logic's bench and flow, the power total and the datasheet, built on this channel in one piece, never landed: three submissions of that work were cut off at CI's 7,200 s, and its last clean-clone run here passed only after 7,545 s (those commits are not in this repository). | Together with the channel's benches they held about 54,000 s of ngspice CPU. The channel's own sign-off (commit 9f0ffe3, 36,305 s of CPU) also left cores idle: the strike bench started only after the first eight sweep runs, waited for its unstruck references and ran its struck runs in two waves, a chain of two thirds of the sign-off; the hold bench ran on the same extracted core in both configurations, and the core's configuration ran after the channel's. | Every ngspice run of a command bench is handed to a machine-wide queue at once (coquina/ngspice.py), which starts it while fewer simulators than cores run, runs that others wait on first; both configurations run at once; hold is judged in the core's configuration alone; the rest of the specification lands in parts, each within its CPU budget (README, CI time and memory). |
 | A clean-clone run of .ci/run on commit c87a11b was heading for about 7,800 s, above CI's 7,200 s; it was stopped at 3,529 s. | On this machine a whole-channel Newton iteration cost 15.6 ms with eight runs at once (11.1 ms with about five), against 9.6 ms alone in the design review's measurement; three quarters of it is device evaluation over about 0.7 GB of memory. | The sign-off runs with glibc's transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1): the same runs took 15 % to 25 % less CPU with the same iterations, and the run of commit a08da06 passed in 6,058 s. |
 | The tolerance reruns of the fine sweep stopped at ff_hot with "Pclm is not positive". | scripts/tolerance.py ran ngspice without signoff's start-up file, so the kit's behaviour mode, one thread and the skipped model check were missing. | The script sets SPICE_USERINIT_DIR to the sign-off folder's start-up file and one thread. |
+
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model read no parameter file in Icarus: every name fell through to the wrong branch. | Icarus Verilog 13 compares a string in a case statement with a width of zero (%cmp/u operand width mismatch). | A chain of if and else with string equality. |
+| The comparator's trip search ended outside its range at ff_hot. | Its first step of 4 LSB left the first trial about 10 LSB from the trip point. | First step of 8 LSB, nine comparisons down to 1/16 LSB. |
+| The comparator deck's operating point was singular, and ngspice fell back to a transient one. | The search node was a capacitor driven by a current source with no DC path. | 1 TOhm from the search node to ground, which moved the trip point by 0.0007 LSB. |
+| The hold deck cost as much a level as the hold bench. | A step of 1 ns in the tran line also capped the time step. | A 2 ns cap: pedestal within 0.0002 LSB and drift within 0.015 LSB of the 1 ns runs at ss_cold and ff_hot. |
+| vdac at the comparison instant moved by up to 0.46 mV (tap 832) between step limits of 20 ns and 100 ns in the DAC deck. | The column gates' channel charge is below the resolution of the default reltol. | reltol = 1e-4, within 20 uV of 1e-5 at tt and 12 uV at ff_hot. |
+
