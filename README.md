@@ -219,9 +219,11 @@ devices, each cut the cost, and each moved the held value by 0.3 mV to 2 mV, so 
 and `signoff run -j 2 signoff/core.toml`, each into its own log, which CI prints when that configuration
 ends. The hold bench runs only in the core's configuration. Each command bench (sweep_fine, sweep_coarse,
 strike) hands all of its ngspice runs at once to the project's queue (coquina/ngspice.py), which starts a run
-only while fewer simulators than cores run on the machine, signoff's own deck runs included. Runs that
-others wait on start first: a sweep's two end levels, which place its six inner levels, and the strike
-bench's unstruck references, whose edges place the strikes. The rest start in order of arrival. The 24 slots
+only while fewer simulators than cores run on the machine, signoff's own deck runs and the model's Icarus
+runs (vvp) included. Runs that
+others wait on start first: a sweep's two end levels, which place its six inner levels, the model's block
+decks, which a sweep starts beside its end levels, and the strike bench's unstruck references, whose edges
+place the strikes. The rest start in order of arrival. The 24 slots
 of the channel's configuration hold its 14 command-bench runs and the decks beside them. The decks are not
 queued, so they start first and the queued runs fill the cores as they end. Every process of the sign-off
 runs with glibc's transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1): on one whole-channel
