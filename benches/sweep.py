@@ -23,8 +23,9 @@ def main(name):
     setting = benchrun.Setting()
 
     # the model's block decks start beside the end conversions, at a corner only
+    at_corner = not mismatch_sample(setting.header)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        if not mismatch_sample(setting.header):
+        if at_corner:
             decks = pool.submit(blocks.parameters, blocks.Corner.from_environment(), setting.folder / "blocks",
                                 (gain_select,), GATE)
         ends = linearity.end_levels(channel.FULL_SCALE[gain_select])
@@ -37,7 +38,7 @@ def main(name):
             print(f"input {level * 1e3:+9.4f} mV: code {code:4d}, error {line.error(level, code):+.3f} LSB")
         print(f"err_lsb = {abs(linearity.worst_error(line, levels, codes)):.4f}")
         print(f"offset_lsb = {line.offset():.4f}")
-        if mismatch_sample(setting.header):
+        if not at_corner:
             return
 
         parameters = decks.result()

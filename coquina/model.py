@@ -5,10 +5,10 @@ import pathlib
 import subprocess
 
 from . import spectrum
+from .channel import FULL_SCALE
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROGRAM = ROOT / "build/model/coquina.vvp"
-FULL_SCALE = {0: 0.5, 1: 0.0625}
 TAPS = 1024
 SHARED = ("ktc_noise", "cmp_p0", "cmp_p1", "cmp_p2", "cmp_noise")
 PER_RANGE = ("pga_p0", "pga_p1", "pga_p2", "pga_p3", "pga_noise", "hold_p0", "hold_p1", "hold_p2",

@@ -16,6 +16,7 @@ ngspice.SimulationFailed or ValueError when a deck fails or a figure is missing.
 | tap_0 .. tap_1023 | vdac at the comparison instant for each trial code |
 """
 
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -44,8 +45,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 
 def parameters(corner, folder, gain_selects, priority):
     """Every block's parameters at corner, the blocks' decks started at once."""
-    import concurrent.futures
-
+    # the block modules import this package
     from . import comparator, dac, hold, pga
 
     folder.mkdir(parents=True, exist_ok=True)

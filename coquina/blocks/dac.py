@@ -3,7 +3,6 @@ sweep's taps."""
 
 import os
 import pathlib
-import resource
 
 import numpy
 
@@ -69,7 +68,6 @@ def main():
     corner = Corner.from_environment()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     result = run(corner, folder, (0, 1), ngspice.GATE)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # errors against the ideal tap between the references, as dac_error prints them
     figures = ngspice.values((folder / "dac.log").read_text(), ["refn", "refp"])
@@ -78,7 +76,6 @@ def main():
         print(f"err{tap}_mv = {1000 * (result[f'tap_{tap}'] - ideal):.4f}")
     for tap in (0, 1, 511, 512, 1023):
         print(f"tap_{tap} = {result[f'tap_{tap}']:.9g}")
-    print(f"dac_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

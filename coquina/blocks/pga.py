@@ -1,18 +1,16 @@
 """PGA transfer and noise from a .dc sweep and a .noise run of the PGA alone, loaded by the tracking core."""
 
-import concurrent.futures
 import os
 import pathlib
-import resource
-import sys
 
 import numpy
 
 from .. import ngspice
+from ..channel import FULL_SCALE
 from . import ROOT, Corner
+from .common import run_decks
 
 BODY = ROOT / "benches/model/pga.sp"
-FULL_SCALE = {0: 0.5, 1: 0.0625}
 # the deck sweeps x from -1.1 to 1.1 of full scale in steps of a twentieth
 POINTS = 45
 SPAN = 1.1
@@ -70,42 +68,23 @@ def parameters(figures, gain_select, vdd):
             f"pga{gain_select}_p3": p3, f"pga{gain_select}_noise": figures["noise_v"]}
 
 
-def simulate(corner, folder, gain_select, priority):
-    path = pathlib.Path(folder) / f"pga{gain_select}.sp"
-    path.write_text(deck(corner, gain_select))
-    return parameters(ngspice.run(path, figure_names(), minutes=MINUTES, priority=priority), gain_select, corner.vdd)
-
-
 def run(corner, folder, gain_selects, priority):
     if not gain_selects or any(gain_select not in FULL_SCALE for gain_select in gain_selects):
         raise ValueError(f"gain selects must be a subset of (0, 1), not {gain_selects!r}")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    decks = []
+    for gain_select in gain_selects:
+        path = folder / f"pga{gain_select}.sp"
+        path.write_text(deck(corner, gain_select))
+        decks.append(path)
     result = {}
-    with concurrent.futures.ThreadPoolExecutor(len(gain_selects)) as pool:
-        for part in pool.map(lambda gain_select: simulate(corner, folder, gain_select, priority), gain_selects):
-            result.update(part)
+    for gain_select, figures in zip(gain_selects, run_decks(decks, figure_names(), MINUTES, priority)):
+        result.update(parameters(figures, gain_select, corner.vdd))
     return result
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def main():
-    corner = Corner.from_environment()
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-
-    # one gain select at a time, so that each deck's cpu can be read
-    for gain_select in (0, 1):
-        before = children_cpu()
-        result = run(corner, folder, (gain_select,), ngspice.GATE)
-        for name, value in result.items():
-            print(f"{name} = {value:.9g}")
-        print(f"pga{gain_select}_cpu_s = {children_cpu() - before:.1f}")
-    sys.stdout.flush()
-
-
 if __name__ == "__main__":
-    main()
+    for name, value in run(Corner.from_environment(), pathlib.Path(os.environ["SIGNOFF_DIR"]), (0, 1),
+                           ngspice.GATE).items():
+        print(f"{name} = {value:.9g}")
