@@ -43,8 +43,8 @@ signoff: cosim
 	signoff run signoff/coquina.toml
 
 # block benches at the crossed corners, outside CI; hold runs on the drawn core through crossed/core.toml
-CROSSINGS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ff_rc_high ss_rc_low
-BENCHES   ?= pga_loop opamp_cm pga_settle pga_thd phase dac_path dac_settle dac_error switch comparator
+CROSSINGS := ss_hot ff_cold ff_cold_high sf_cold sf_hot fs_cold fs_hot ff_rc_high ss_rc_low
+BENCHES   ?= pga_loop opamp_cm pga_settle pga_thd phase dac_path dac_settle dac_error switch comparator strike_between
 CORE_BENCHES ?= hold
 
 # two ngspice runs at once at most, because the machine is shared

@@ -128,6 +128,7 @@ extracted core; signoff/coquina.toml would simulate the same extracted core agai
 | model | command | the block decks at ss_cold for both ranges, then the model's SNDR from a 32,768-point FFT of a -0.5 dBFS sine at 1221.47 Hz (1601 cycles) on each range |
 | strike | command | 20.74 fC strikes (a pwl source on a double exponential of 5 ps rise and 100 ps fall, so that ngspice steps onto it) near codes 515 and 508, each frame against an unstruck frame of its level at the same position in its run: C1 after sampling, C2 mid-conversion, vs as the comparator's pair starts to conduct in the bit 9 comparison and 20 ns and 50 ns later, vs 20 ns into the bit 0 comparison, vdac in the bit 9 comparison, and a frame struck by nothing |
 | nobias | deck | the whole channel with ibias at 0: valid stays low |
+| strike_between | deck | the core with the PGA at gain 1 and the phase generator, trk and cmpreq driven as the logic drives them, vdac held on 16 pF behind a column gate and restored through 2 kOhm between comparisons from a tap 1 mV above the held vs: a 20.74 fC strike on vs 150 ns before the second request, while C1 and C2 are isolated, at 0.9 V, 1.34 V and 1.385 V and of both signs, against the same run unstruck; the largest change of vs - vdac just before clkc rises in the later comparisons |
 | power | deck | supply and reference power over the second frame |
 | pga_thd, pga_loop, opamp_cm, pga_settle | deck | PGA distortion at both gains with the core tracking, loop phase margin by Middlebrook's injection, op-amp gain over input common mode, settling onto a held charge |
 | switch, phase | deck | switch on-resistance and leakage, phase delays |
@@ -150,7 +151,7 @@ the default run (doc/tolerance.md). `scripts/tolerance.py` converts a sweep's ei
 1e-4 from the decks of its run folder. At tt two inner levels of the fine sweep converted one code lower
 there, and at ff_hot all eight codes were the same (doc/tolerance.md).
 
-Each block's bench was also run once, outside CI, at eight corners that cross process, supply,
+Each block's bench was also run once, outside CI, at nine corners that cross process, supply,
 temperature and the resistor and capacitor corner (`make crossed`). crossed/corners.toml holds the
 crossings, crossed/coquina.toml adds them to the channel's configuration and crossed/core.toml to the core's,
 through which the hold bench runs. doc/crossed_corners.md has the table; the rows missed there are on the
