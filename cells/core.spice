@@ -47,6 +47,10 @@ xs0 vin vs ph0n ph0b vdd vss core_sample
 xs1 top1 vs ph1n ph1b vdd vss core_half
 xs2 top2 vs ph2n ph2b vdd vss core_half
 
+* 1 pf on vs, because a strike on vs alone, while c1 and c2 are isolated, lifted it by about 90 mv, and the
+* pair's tail followed it and took gate charge from the held vdac as c2 reconnected
+xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * c1, eight 1 pf units
 xc1a top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc1b top1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -480,6 +480,21 @@ for x, caps in cap_strips:
         drops.append((net, line))
         x += side + CAP_SPACE
 
+# vs cap under the nmos group, so its drop crosses only vin and vdac on the way to the vs track
+VS_CAP_X = 80.0
+vs_cap_top = TAP_Y[0] - 3.0
+vs_cap_bottom = vs_cap_top - UNIT_SIDE
+rect("met3", VS_CAP_X - 1.0, vs_cap_bottom - 1.0, VS_CAP_X + UNIT_SIDE + 3.0, vs_cap_top + 1.0)
+rect("capm", VS_CAP_X, vs_cap_bottom, VS_CAP_X + UNIT_SIDE, vs_cap_top)
+line = VS_CAP_X + UNIT_SIDE / 2
+contacts(line - 0.5, vs_cap_bottom, line + 0.5, vs_cap_top)
+rect("met4", line - 0.5, vs_cap_top, line + 0.5, track_y["vs"] + 0.2)
+drops.append(("vs", line))
+x = VS_CAP_X + UNIT_SIDE + 1.3
+tie(x, vs_cap_bottom, x + 1.2, vs_cap_top)
+rect("met4", x, vs_cap_top, x + 1.2, track_y["vss"] + 0.2)
+drops.append(("vss", x + 0.6))
+
 # bottom plates to vss
 x = array_x - 3.5
 tie(x, array_y, x + 1.2, array_y + 6 * PITCH - GAP)

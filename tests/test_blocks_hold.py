@@ -42,8 +42,14 @@ def test_one_gain_select():
 
 def test_ktc_noise():
     # sqrt(1.380649e-23 x 300.15 / 16e-12)
-    assert hold.ktc_noise(27.0) == pytest.approx(16.0935e-6, rel=1e-4)
-    assert hold.ktc_noise(-40.0) == pytest.approx(14.1840e-6, rel=1e-4)
+    assert hold.ktc_noise(27.0, 16e-12) == pytest.approx(16.0935e-6, rel=1e-4)
+    assert hold.ktc_noise(-40.0, 16e-12) == pytest.approx(14.1840e-6, rel=1e-4)
+
+
+def test_ktc_noise_of_the_held_network():
+    # c1, c2 and the unit on vs: sqrt(1.380649e-23 x 300.15 / 17e-12)
+    assert hold.ktc_noise(27.0) == pytest.approx(15.6130e-6, rel=1e-4)
+    assert hold.ktc_noise(-40.0) == pytest.approx(13.7605e-6, rel=1e-4)
 
 
 def test_good_log():

@@ -12,8 +12,8 @@ BODY = ROOT / "benches/model/hold.sp"
 PGA = ROOT / "cells/pga.spice"
 # pga gain from the 1 kohm bridge arms, which only places the levels; the fits use the sampled vpga
 GAINS = {0: 0.99, 1: 7.66}
-# c1 and c2 in parallel while sampling
-HELD_CAPACITANCE = 16e-12
+# c1, c2 and the unit on vs in parallel while sampling
+HELD_CAPACITANCE = 17e-12
 NAMES = ("vsampled", "vfirst", "vlast")
 MINUTES = 15
 
