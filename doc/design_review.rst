@@ -294,6 +294,12 @@ Rows of signoff/coquina.toml that are not locked are the project's own.
        two codes is converted again at reltol = 1e-4 outside CI
      - doc/tolerance.md (the fine sweep at tt and ff_hot at both tolerances); rows
        model_agreement_*
+   * - 42
+     - A strike on vs between comparisons moved vs - vdac by 2.05 LSB at ff, 1.89 V, -40 C,
+       because the comparator's tail followed vs and drew charge from the held vdac.
+     - minor
+     - 1 pF on vs
+     - row strike_between
 
 Checked and found to close in the plan: the power table, the SNDR noise table, the strike
 arithmetic (1.30 mV, 1.49 LSB with low MIM capacitance), phase ordering and bit timing, PGA

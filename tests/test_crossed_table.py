@@ -33,10 +33,10 @@ def test_captured_logs():
     assert "| ss_rc_low | ss | 1.71 V | -40 C | low | low |" in text
     assert "| pga_loop | 525d527 | opamp, pga_net, core |" in text
 
-    # every crossing but ss_hot was not run, and ss_hot failed for phase and hold
+    # every crossing of crossed/corners.toml but ss_hot was not run, and ss_hot failed for phase and hold
     failed_at_ss_hot = {row for row, corner, _ in failures if corner == "ss_hot"}
     assert failed_at_ss_hot == {"phase_delay_min", "phase_delay_max", "hold_pedestal_bow", "hold_drift"}
-    assert len(failures) == 4 + 7 * 6
+    assert len(failures) == 4 + 8 * 6
 
 
 def test_garbled_row_fails(tmp_path):

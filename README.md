@@ -8,7 +8,8 @@ sample-and-hold stores it on two 8 pF halves, and a successive-approximation loo
 taps of a 1024-unit resistor string through a double-tail comparator and an SR latch. C2 and then C1 are reconnected to the
 comparator node just before each comparison, so that the charge of a single-event strike on one isolated
 half is shared over 16 pF (Soft-Error-Tolerant SAR ADC Using Dual-Capacitor Sample-and-Hold Control,
-section 3.1).
+section 3.1). The comparator node vs carries a 1 pF unit of its own, so that a strike on vs while both halves
+are isolated lifts it by about 17 mV rather than about 90 mV.
 
 ```
  bridge   inp  +-----------+ vpga +----------------- core ------------------+
@@ -171,7 +172,7 @@ runs it. x is the bridge's differential input and i the comparison's index, 0 fo
 | Block | Equation | Parameters | Deck |
 |---|---|---|---|
 | PGA | vpga = p0 + p1 x + p2 x² + p3 x³ + n, within the rails | cubic fit over full scale; n, the rms at vpga from .noise over 1 Hz to 1 GHz, because the sample-and-hold samples the whole band | pga.sp: .dc and .noise of the PGA at the range's gain, from the 2 kOhm bridge, loaded by the tracking extracted core |
-| sample-and-hold | vs = vpga + h(vpga) + d(vpga) i / 9 + n, sampled 150 ns after trk falls | h and d quadratic in vpga - 0.9 V through 0.4625, 0.9 and 1.3375 V (the sweep's end levels and mid-scale): pedestal at the bit 9 comparison, drift to the bit 0 comparison; n = (kT / 16 pF)^1/2 | hold.sp: the extracted core driven by the PGA at the range's gain, reltol = 1e-5, one run a level |
+| sample-and-hold | vs = vpga + h(vpga) + d(vpga) i / 9 + n, sampled 150 ns after trk falls | h and d quadratic in vpga - 0.9 V through 0.4625, 0.9 and 1.3375 V (the sweep's end levels and mid-scale): pedestal at the bit 9 comparison, drift to the bit 0 comparison; n = (kT / 17 pF)^1/2, C1, C2 and the unit on vs | hold.sp: the extracted core driven by the PGA at the range's gain, reltol = 1e-5, one run a level |
 | DAC | vdac = tap[trial] | every tap from an operating point of the string, plus vdac's error at the comparison instant with the column gates open at the sweep's taps (64, 192, ..., 960), interpolated between them | dac.sp: string, switches and column gates with 16 pF and the comparator's input device, reltol = 1e-4 |
 | comparator | 1 when vs - vdac + n > t(vs) | t quadratic in vs - 0.9 V, trip points from a search at the same three levels; n from the first stage, σ² = 4kTγ / (gm T_int) + 2kT / (C A²) with A = gm T_int / C | comparator.sp: the extracted core with the phase generator, vdac held on 16 pF, reltol = 1e-6, one run a level |
 
@@ -311,7 +312,8 @@ against 197 to 219 ns in the second, extracted core, commit afd3d57) (doc/failur
 
 layout/core.py draws the core with klayout.db (`make layout` writes build/layout/core.gds; the GDS is never
 committed). C1 and C2 are a 4 x 4 common-centroid array of 1 pF MIM units inside a ring of dummies, and the
-comparator's input pair is interdigitated in a common-centroid order with equal drain areas. Every port is
+comparator's input pair is interdigitated in a common-centroid order with equal drain areas. The 1 pF unit on vs lies
+under the nmos group, so that its drop to the vs track crosses only the vin and vdac tracks. Every port is
 labelled on metal 3 in the top cell.
 
 ![drawn core](doc/core_layout.png)

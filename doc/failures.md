@@ -53,6 +53,7 @@ Each failure met while building Coquina, with its cause and fix. Every figure co
 | With the PGA's output held by 4 pF, the coarse sweep at ff_hot still missed by 2 LSB (`signoff sim ... sweep_coarse`, commit 3ae1c7f), and in single conversions the held value at the last comparisons stood -1.54, +1.14 and +1.15 mV from vpga at 0.47, 0.90 and 1.33 V. | The comparator's first stage conducts while it is reset, and vdac carries the preset tap (code 512) through sampling, so the input device on vs is on or off at the sampling instant depending on whether vs is above or below 0.9 V. Its gate charge is part of the charge held on vs, and at the last comparisons, with vdac within a few LSB of vs, the device is half on at every level. The hold bench had kept vdac 5 mV above vs throughout and could not see this. With vdac on the preset tap through sampling it showed a bow of 0.73, 0.65 and 0.87 LSB at tt, ss_cold and ff_hot (`signoff sim ... hold`, commit a70573f, extracted core). | The hold bench holds vdac on the preset tap through sampling. Narrower pairs were tried first and not kept: on the schematic at ff_hot, 15 um at l = 1 um gave 0.356 LSB, 15 um at l = 0.5 um 0.218 and 6 um at l = 1 um 0.205 (0.213 at tt). Drawn and extracted, the 6 um pair passed DRC and LVS but bowed 0.218 to 0.238 LSB, and at ss_cold the comparator bench found no trip point at one level. Kept: a minimum pmos (xtu) holds the first stage's tail at vdd while Ø0 is on, so both input devices are off at the sampling instant at every level; the tail is released when Ø0 opens, more than 1 us before the first comparison. Hold bench, extracted core (`signoff sim ... hold`): 0.110, 0.154 and 0.083 LSB at tt, ss_cold and ff_hot on commit afd3d57, 0.113, 0.155 and 0.057 LSB on commit 2d831bc, whose drawing moved the tail track. In the clean-clone sign-off run of commit c003c1a the fine sweep's mismatch samples gave 1, 1, 1, 1 and 0 LSB. |
 | With the tail held high while Ø0 samples, the comparator bench at ff_hot bracketed one level's trip point only within 3.7 LSB and read an offset bow of 0.50 LSB (`signoff sim ... comparator`, extracted core of commit afd3d57 with the bench of the commit before it). | The bench's search started from its first comparison, whose trial follows top1 as sampled. vs first meets C1 and C2 together in that comparison, and the held value there differs from that of the later comparisons by a few LSB, level by level (-1.5 against +2.2 LSB at 0.669 V); the first decision then sent the search away from the trip point. | The search leaves the offset alone after comparison 0 and runs over comparisons 1 to 10, and the timed decisions follow at 11 to 13. Extracted core, commit afd3d57: offset bow 0.057 to 0.065 LSB, every bracket about 0.03 LSB. A bracket wider than 0.1 LSB now voids the run, because the wide one had still given a figure. |
 | With the tail pull-up drawn, comparator_kickback rose from 0.119 to 0.168 LSB at ss_cold and missed at the crossings sf_cold (0.215) and ss_rc_low (0.234), with the same figure on the schematic before and after (0.084 LSB at ss_cold). Extracted core, `signoff sim ... comparator`, commit afd3d57 and its crossed runs. | The pull-up sat mid-row among the pmos devices, so the tail track ran across the channel between strobeb and top, whose coupling to it rose from 1.8 to 4.1 fF; the latch's edges reached vs through the pair. | The pull-up is drawn last in the pmos row, beside the pair, and the tail track lies between ph0b and vdd (commit 2d831bc): 0.116, 0.132 and 0.110 LSB at tt, ss_cold and ff_hot, and 0.184 and 0.146 LSB at the crossings sf_cold and ss_rc_low, extracted core. |
+| A 20.74 fC strike on vs between two comparisons, with C1 and C2 isolated, moved vs - vdac at the next comparison by 2.05 LSB at ff_cold_high (ff, 1.89 V, -40 C) and 2.02 LSB at ff_cold, against 2, and by 1.98 LSB at ff_hot (strike_between, extracted core, commit 934b70b). The strike bench had struck vs only during comparisons. | vs alone is about 0.22 pF, so the strike lifted it by about 90 mV. The comparator's first stage conducts in reset, so its tail followed vs and the input device on vdac gave up gate charge to the string. The column gates open before C2 reconnects, so as vs fell back that device took the charge from the held vdac, about 0.6 LSB at the next comparison. | One 1 pF MIM unit on vs, drawn under the nmos group: 1.47 LSB at both crossings and 1.28, 1.14 and 1.46 LSB at tt, ss_cold and ff_hot (commit 221e0de). |
 
 ## Whole-channel simulation
 
