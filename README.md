@@ -33,26 +33,26 @@ are isolated lifts it by about 17 mV rather than about 90 mV.
 ## Results
 
 <!-- results: begin -->
-Figures from the sign-off run of .ci/run on a clean clone of commit d9f5e38 (tt, ss_cold, ff_hot and five mismatch samples at tt; signoff/coquina.toml, and signoff/core.toml at the same time for the drawn core's hold rows). Every bench whose circuit contains the core simulates the core's extracted netlist, and every other block from its schematic, which is why sign-off's status reads 'on the schematic'. 'Worst' is the worst value over the corners or samples that the row names.
+Figures from the sign-off run of .ci/run on a clean clone of commit 64ce91b (tt, ss_cold, ff_hot and five mismatch samples at tt; signoff/coquina.toml, and signoff/core.toml at the same time for the drawn core's hold rows). Every bench whose circuit contains the core simulates the core's extracted netlist, and every other block from its schematic, which is why sign-off's status reads 'on the schematic'. 'Worst' is the worst value over the corners or samples that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole channel at typical, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
-| Whole channel at typical, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 0 LSB | tt | met on the schematic |
-| Transistors with the extracted core, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
-| Transistors with the extracted core, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | ss_cold | met on the schematic |
-| Fixed-seed mismatch at typical, ±62.5 mV range (DAC, comparator and gain-8 network together): worst code error of the 8-level sweep in every sample | at most 1.5 LSB | 1 LSB | tt sample 1 | met on the schematic |
-| Offset before any trim, ±62.5 mV range (reported, does not bind) | no limit | -5 LSB | tt | measured on the schematic (stretch) |
-| Offset before any trim, ±0.5 V range (reported, does not bind) | no limit | -4.5 LSB | tt | measured on the schematic (stretch) |
-| Transistors with the extracted core: largest code move from a 20.74 fC strike at four instants of hold, against the unstruck code | at most 2 LSB | 2 LSB | tt | met on the schematic |
-| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 1, loaded by the S/H | at most -66 dBc | -83.183 dBc | ff_hot | met on the schematic |
-| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 8, loaded by the S/H | at most -66 dBc | -74.741 dBc | ff_hot | met on the schematic |
-| Schematic: PGA THD at gain 1, stretch goal | at most -72 dBc | -83.183 dBc | ff_hot | met on the schematic (stretch) |
-| Schematic: PGA loop phase margin at gain 1, loaded by the 16 pF S/H | at least 60 deg | 66.731 deg | ff_hot | met on the schematic |
+| Whole channel at typical, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 0 LSB | tt | met on the schematic |
+| Whole channel at typical, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
+| Transistors with the extracted core, ±62.5 mV range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | ss_cold | met on the schematic |
+| Transistors with the extracted core, ±0.5 V range: worst code error of the 8-level sweep after endpoint gain and offset correction | at most 1.5 LSB | 1 LSB | tt | met on the schematic |
+| Fixed-seed mismatch at typical, ±62.5 mV range (DAC, comparator and gain-8 network together): worst code error of the 8-level sweep in every sample | at most 1.5 LSB | 1 LSB | tt sample 3 | met on the schematic |
+| Offset before any trim, ±62.5 mV range (reported, does not bind) | no limit | -4.5 LSB | tt | measured on the schematic (stretch) |
+| Offset before any trim, ±0.5 V range (reported, does not bind) | no limit | -5 LSB | tt | measured on the schematic (stretch) |
+| Transistors with the extracted core: largest code move from a 20.74 fC strike at four instants of hold, against the unstruck code | at most 2 LSB | 2 LSB | ss_cold | met on the schematic |
+| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 1, loaded by the S/H | at most -66 dBc | -83.182 dBc | ff_hot | met on the schematic |
+| Schematic: PGA THD at 1221.47 Hz, 1.0 Vpp output, gain 8, loaded by the S/H | at most -66 dBc | -74.74 dBc | ff_hot | met on the schematic |
+| Schematic: PGA THD at gain 1, stretch goal | at most -72 dBc | -83.182 dBc | ff_hot | met on the schematic (stretch) |
+| Schematic: PGA loop phase margin at gain 1, loaded by the 16 pF S/H | at least 60 deg | 65.77 deg | ff_hot | met on the schematic |
 | Typical corner: channel power at 25 kS/s, references, VCM and bias current included | at most 300 uW | none |  | not measured |
-| Model with slow-corner parameters: SNDR on the ±62.5 mV range, 32,768-point FFT at 1221.47 Hz | at least 52 dB | 57.265 dB | ss_cold | met on the schematic |
-| Model with slow-corner parameters: SNDR on the ±0.5 V range, stretch goal | at least 58 dB | 58.508 dB | ss_cold | met on the schematic (stretch) |
-| Model against transistors, ±62.5 mV range: largest code difference on the 8-level sweep, model parameters from block benches at the same corner | at most 1 LSB | 1 LSB | tt | met on the schematic |
+| Model with slow-corner parameters: SNDR on the ±62.5 mV range, 32,768-point FFT at 1221.47 Hz | at least 52 dB | 57.358 dB | ss_cold | met on the schematic |
+| Model with slow-corner parameters: SNDR on the ±0.5 V range, stretch goal | at least 58 dB | 58.547 dB | ss_cold | met on the schematic (stretch) |
+| Model against transistors, ±62.5 mV range: largest code difference on the 8-level sweep, model parameters from block benches at the same corner | at most 1 LSB | 1 LSB | ss_cold | met on the schematic |
 | Model against transistors, ±0.5 V range: largest code difference on the 8-level sweep, model parameters from block benches at the same corner | at most 1 LSB | 1 LSB | tt | met on the schematic |
 | SAR logic: failed checks of the self-checking bench around the model | at most 0 | none |  | not measured |
 | SAR logic: outputs unknown after reset in the Icarus reset test | at most 0 | none |  | not measured |
@@ -61,24 +61,25 @@ Figures from the sign-off run of .ci/run on a clean clone of commit d9f5e38 (tt,
 | Whole channel with ibias = 0: highest level of valid around the first publish | at most 0.2 V | 0 V | tt | met on the schematic |
 | Core switches, signal from 0.4 V to 1.4 V: worst on-resistance | at most 2 kOhm | 1.5933 kOhm | ss_cold | met |
 | Sampling switch off, 0.1 V across it: worst leakage | at most 100 pA | 6.3411 pA | ff_hot | met |
-| Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | 306 ns | ss_cold | met on the schematic |
-| Comparator: least integration time before regeneration, over levels | at least 50 ns | 102.81 ns | ff_hot | met on the schematic |
+| Comparator with SR latch, 0.25 LSB input, vs from 0.4 V to 1.4 V: worst decision time | at most 500 ns | 305.8 ns | ss_cold | met on the schematic |
+| Comparator: least integration time before regeneration, over levels | at least 50 ns | 102.91 ns | ff_hot | met on the schematic |
 | Comparator: wrong decisions at 0.25 LSB either side of its trip point, over levels | at most 0 | 0 | tt | met on the schematic |
-| Comparator kickback left between vs and vdac with their real loads | at most 0.2 LSB | 0.13203 LSB | ss_cold | met on the schematic |
-| Comparator: worst distance of a decided output from its rail until reset, over levels | at most 10 % | 4.8005 % | ff_hot | met on the schematic |
-| Comparator trip point at five levels from 0.4375 V to 1.3625 V: bow after endpoint correction | at most 0.3 LSB | 0.16017 LSB | ff_hot | met on the schematic |
-| Phase generator: least of the delays between ordered edges | at least 50 ns | 85.972 ns | ff_hot | met on the schematic |
-| Phase generator: greatest of the delays between ordered edges | at most 300 ns | 237.72 ns | ss_cold | met on the schematic |
+| Comparator kickback left between vs and vdac with their real loads | at most 0.2 LSB | 0.12027 LSB | ff_hot | met on the schematic |
+| Comparator: worst distance of a decided output from its rail until reset, over levels | at most 10 % | 4.799 % | ff_hot | met on the schematic |
+| Comparator trip point at five levels from 0.4375 V to 1.3625 V: bow after endpoint correction | at most 0.3 LSB | 0.058663 LSB | ff_hot | met on the schematic |
+| Phase generator: least of the delays between ordered edges | at least 50 ns | 86.028 ns | ff_hot | met on the schematic |
+| Phase generator: greatest of the delays between ordered edges | at most 300 ns | 237.91 ns | ss_cold | met on the schematic |
 | DAC tap switch and column gate in series: worst over every row | at most 2 kOhm | 1.4732 kOhm | ss_cold | met on the schematic |
 | DAC: vdac against its ideal tap with no load, from tap-switch leakage | at most 0.2 LSB | 0.14164 LSB | ff_hot | met on the schematic |
 | DAC bit 8 step on the middle rows: error as the column gates open, 1.25 us after the clock edge | at most 0.25 LSB | 0.14039 LSB | ss_cold | met on the schematic |
 | DAC: vdac held with the column gates open, against its ideal tap at the sweep's taps and near the cut-offs, worst after endpoint correction | at most 0.5 LSB | 0.46965 LSB | ss_cold | met on the schematic |
 | Op-amp open-loop gain, input common mode from 0.7 V to 1.1 V: least value | at least 63 dB | 64.893 dB | ff_hot | met on the schematic |
 | PGA at gain 8 reconnected to a held charge at the other extreme: error after 12 us | at most 0.25 LSB | 0 LSB | ss_cold | met on the schematic |
-| Whole channel: largest code move from a 20.74 fC strike on vdac in the bit 9 comparison, column gates open | at most 2 LSB | 2 LSB | ss_cold | met on the schematic |
+| Whole channel: largest code move from a 20.74 fC strike on vdac in the bit 9 comparison, column gates open | at most 2 LSB | 1 LSB | tt | met on the schematic |
 | Strike bench: code move of a frame struck by nothing, against the unstruck frame at the same position | at most 0 LSB | 0 LSB | tt | met on the schematic |
-| Drawn core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.15478 LSB | ss_cold | met |
-| Drawn core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.070349 LSB | ff_hot | met |
+| Core with the PGA and phase generator: change of vs - vdac at the later comparisons from a 20.74 fC strike on vs between two comparisons, C1 and C2 isolated, pair near balance | at most 2 LSB | 1.4562 LSB | ff_hot | met on the schematic |
+| Drawn core alone, nine levels from 0.4375 V to 1.3625 V: held vs at each comparison against vin at sampling, worst error after endpoint correction | at most 0.2 LSB | 0.0537 LSB | ff_hot | met |
+| Drawn core alone, nine levels: worst change of the held vs from the bit 9 to the bit 0 comparison | at most 0.25 LSB | 0.067072 LSB | ff_hot | met |
 <!-- results: end -->
 
 The open items, with their figures and reasons, are listed in signoff/pending, which CI prints.
@@ -184,7 +185,7 @@ code, so the model's analog error against the transistors has to stay under 1 LS
 each for the pedestal and the trip point, and 0.05 for the PGA. A level where the two differ by two codes is
 converted again at reltol = 1e-4 outside CI (scripts/tolerance.py), and the result goes into doc/failures.md.
 
-The model bench of the clean-clone run of .ci/run on commit d9f5e38 took these parameters at ss_cold, with the
+The model bench of the clean-clone run of .ci/run on commit 64ce91b took these parameters at ss_cold, with the
 extracted core (1 LSB is 0.977 mV at the sample-and-hold). The noise figures are estimates.
 
 | Parameter | ±0.5 V range | ±62.5 mV range |
@@ -192,12 +193,12 @@ extracted core (1 LSB is 0.977 mV at the sample-and-hold). The noise figures are
 | PGA gain p1 from the bridge | 0.9909 | 7.687 |
 | PGA offset p0 - 0.9 V | -0.065 mV | -0.284 mV |
 | PGA cubic term p3 | -1.06e-4 V⁻² | -0.187 V⁻² |
-| PGA noise at vpga, rms | 159 uV (0.16 LSB) | 250 uV (0.26 LSB) |
-| pedestal at 0.9 V, its slope and curvature | -1.79 mV, 0.47 mV/V, -0.70 mV/V² | -1.79 mV, 0.46 mV/V, -0.70 mV/V² |
-| drift over a conversion at 0.9 V | 21 uV | 21 uV |
+| PGA noise at vpga, rms | 157 uV (0.16 LSB) | 248 uV (0.25 LSB) |
+| pedestal at 0.9 V, its slope and curvature | -1.73 mV, 0.79 mV/V, -0.14 mV/V² | -1.73 mV, 0.78 mV/V, -0.14 mV/V² |
+| drift over a conversion at 0.9 V | 18 uV | 17 uV |
 | kT/C noise, rms | 14 uV | 14 uV |
-| comparator trip point at 0.9 V, its slope and curvature | 0.59 mV, 0.21 mV/V, -0.35 mV/V² | same |
-| comparator noise, rms | 98 uV (0.10 LSB) | same |
+| comparator trip point at 0.9 V, its slope and curvature | 0.60 mV, 0.19 mV/V, 0.16 mV/V² | same |
+| comparator noise, rms | 97 uV (0.10 LSB) | same |
 | DAC taps 64 and 960 | 0.46229 V and 1.33815 V | same |
 
 The planted fault tests/faults/gain_nine.patch draws the PGA's inverting leg with two extra units above the
@@ -258,35 +259,34 @@ while the sign-off runs, and scripts/bench_cost.py sums them by bench. A process
 counted.
 
 <!-- cost: begin -->
-Generated by scripts/bench_cost.py from build/usage.log of the clean-clone run of .ci/run on commit d9f5e38 (empty HOME, 8 cores, nothing else running). Times are seconds from the start of the sign-off. A sweep's runs include the model's block decks that it starts beside its end levels (four to seven runs at each corner), and the model bench's include its two Icarus runs.
+Generated by scripts/bench_cost.py from build/usage.log of the clean-clone run of .ci/run on commit 64ce91b (empty HOME, 8 cores, nothing else running). Times are seconds from the start of the sign-off. A sweep's runs include the model's block decks that it starts beside its end levels (four to seven runs at each corner), and the model bench's include its two Icarus runs.
 
 | Bench | Runs | CPU (s) | Longest run folder, first start to last end (s) | Started at (s) | Ended at (s) | Peak memory (GB) |
 |---|---|---|---|---|---|---|
-| coquina cells | 1 | 0 | 0 | 1 | 1 | 0.01 |
-| core cells | 1 | 0 | 0 | 1 | 1 | 0.04 |
-| core drc | 1 | 1 | 1 | 1 | 2 | 0.08 |
-| coquina nobias | 3 | 404 | 230 | 2 | 232 | 2.09 |
-| coquina pga_loop | 3 | 1 | 1 | 2 | 3 | 0.18 |
-| coquina pga_thd | 3 | 20 | 12 | 2 | 14 | 0.44 |
-| coquina power | 1 | 277 | 362 | 2 | 364 | 0.70 |
-| core hold | 3 | 522 | 240 | 3 | 410 | 0.17 |
-| coquina comparator | 3 | 541 | 259 | 4 | 263 | 0.30 |
+| core cells | 1 | 0 | 0 | 1 | 1 | 0.05 |
+| core drc | 1 | 0 | 0 | 1 | 1 | 0.05 |
+| coquina nobias | 3 | 374 | 175 | 2 | 177 | 2.09 |
+| coquina pga_loop | 3 | 2 | 1 | 2 | 3 | 0.30 |
+| coquina pga_thd | 3 | 19 | 10 | 2 | 12 | 0.44 |
+| coquina power | 1 | 235 | 311 | 2 | 313 | 0.70 |
+| core hold | 3 | 514 | 271 | 2 | 412 | 0.17 |
+| coquina comparator | 3 | 536 | 280 | 4 | 284 | 0.30 |
 | coquina switch | 1 | 0 | 0 | 4 | 4 | 0.02 |
-| coquina phase | 3 | 46 | 20 | 12 | 52 | 0.20 |
-| coquina dac_path | 2 | 163 | 117 | 36 | 154 | 1.30 |
-| coquina dac_settle | 1 | 54 | 66 | 151 | 216 | 0.65 |
-| coquina dac_error | 3 | 257 | 120 | 155 | 301 | 1.81 |
-| coquina opamp_cm | 1 | 0 | 0 | 217 | 217 | 0.02 |
-| coquina pga_settle | 1 | 2 | 3 | 218 | 222 | 0.08 |
-| coquina strike | 24 | 9,320 | 2,050 | 253 | 2,308 | 5.58 |
-| coquina sweep_coarse | 33 | 3,708 | 2,061 | 365 | 2,749 | 2.79 |
-| core fault c1_unit_on_c2 | 1 | 0 | 0 | 412 | 412 | 0.07 |
-| coquina sweep_fine | 48 | 8,968 | 2,337 | 545 | 3,332 | 5.58 |
-| coquina model | 14 | 276 | 130 | 925 | 1,056 | 0.69 |
-| coquina fault gain_nine | 15 | 297 | 88 | 3,335 | 3,423 | 1.28 |
-| coquina fault miller_quarter | 4 | 2 | 1 | 3,335 | 3,336 | 0.30 |
+| coquina phase | 3 | 45 | 21 | 13 | 55 | 0.20 |
+| coquina dac_path | 2 | 148 | 113 | 35 | 149 | 1.30 |
+| coquina dac_settle | 1 | 53 | 70 | 136 | 205 | 0.65 |
+| coquina dac_error | 3 | 240 | 125 | 150 | 283 | 1.81 |
+| coquina opamp_cm | 1 | 0 | 0 | 178 | 178 | 0.02 |
+| coquina pga_settle | 1 | 2 | 2 | 179 | 181 | 0.08 |
+| coquina strike_between | 3 | 356 | 142 | 182 | 371 | 0.33 |
+| coquina strike | 24 | 8,504 | 1,884 | 275 | 2,212 | 5.58 |
+| coquina sweep_fine | 49 | 9,233 | 2,370 | 342 | 3,276 | 4.18 |
+| coquina sweep_coarse | 33 | 3,919 | 2,285 | 603 | 3,007 | 3.30 |
+| coquina model | 14 | 278 | 162 | 878 | 1,040 | 0.60 |
+| coquina fault miller_quarter | 4 | 2 | 1 | 3,279 | 3,280 | 0.30 |
+| coquina fault gain_nine | 14 | 280 | 86 | 3,280 | 3,366 | 1.28 |
 
-That run took 3,463 s of wall time in all (3,424 s of sign-off), with 24,665 s of ngspice CPU and 24,860 s of every simulator's, so its wall time is below the CPU divided by 7.6 plus 300 s (3,545 s). At most 11 simulators ran at once, and the machine's memory in use peaked at 6.27 GB. The sweeps' and the strike's longest run folder includes the time that their runs waited in the queue. The clean-clone run of commit a08da06, before the model, took 6,003 s of sign-off with 44,599 s of ngspice CPU on an earlier machine, where every bench that both runs share took 1.8 to 2.5 times its CPU here (strike 17,166 s against 9,320 s, comparator 1,323 s against 541 s), so the machine, not the design, made most of the difference. The model added 276 s of CPU in its bench, 297 s in its planted fault and 827 s of block decks in the six corner runs of the sweeps (126 s to 144 s each), about 1,400 s in all.
+That run took 3,407 s of wall time in all (3,368 s of sign-off), with 24,541 s of ngspice CPU and 24,741 s of every simulator's, so its wall time is below the CPU divided by 7.6 plus 300 s (3,529 s). At most 11 simulators ran at once, and the machine's memory in use peaked at 6.22 GB. The sweeps' and the strike's longest run folder includes the time that their runs waited in the queue. strike_between took 356 s of CPU at its three corners. The clean-clone run of commit d9f5e38 before it took 3,463 s (24,665 s of ngspice CPU), and the one of commit a08da06, before the model, 6,003 s of sign-off with 44,599 s of ngspice CPU on an earlier machine, where every bench that both runs share took 1.8 to 2.5 times its CPU of the run of commit d9f5e38 (strike 17,166 s against 9,320 s, comparator 1,323 s against 541 s).
 <!-- cost: end -->
 
 ## Comparator
@@ -332,12 +332,12 @@ counts each diffusion once; with drain and source on one net, Magic counted the 
 comparator's tail track lies between ph0b and vdd, which are still while the comparator works. Beside strobeb
 and top, it carried the latch's edges onto vs through the pair and raised the kickback.
 
-| Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit c003c1a) |
+| Check of the drawn core | Result (extracted layout, clean-clone run of .ci/run on commit 64ce91b) |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS | 75 devices match uniquely |
-| extraction, capacitance only | 1,273 fF of wiring, area 35,661 um2 |
-| hold bow after endpoint correction (limit 0.2 LSB) | 0.113, 0.155 and 0.057 LSB at tt, ss_cold and ff_hot, met |
+| LVS | 81 devices and 9 ports match |
+| extraction, capacitance only | 1,286 fF of wiring, area 39,359 um2 |
+| hold bow after endpoint correction (limit 0.2 LSB) | 0.044, 0.036 and 0.054 LSB at tt, ss_cold and ff_hot, met |
 | planted fault, one C1 unit on C2 | caught by LVS |
 
 ## Layout of the repository
