@@ -8,8 +8,9 @@ sample-and-hold stores it on two 8 pF halves, and a successive-approximation loo
 taps of a 1024-unit resistor string through a double-tail comparator and an SR latch. C2 and then C1 are reconnected to the
 comparator node just before each comparison, so that the charge of a single-event strike on one isolated
 half is shared over 16 pF (Soft-Error-Tolerant SAR ADC Using Dual-Capacitor Sample-and-Hold Control,
-section 3.1). The comparator node vs carries a 1 pF unit of its own, so that a strike on vs while both halves
-are isolated lifts it by about 17 mV rather than about 90 mV.
+section 3.1). The comparator node vs carries a 1 pF unit of its own. While both halves are isolated, a 20.74 fC
+strike on vs then lifts it by about 17 mV (20.74 fC over about 1.2 pF) instead of about 90 mV, at which the
+comparator's tail followed vs and drew gate charge from the held vdac as C2 reconnected (doc/failures.md).
 
 ```
  bridge   inp  +-----------+ vpga +----------------- core ------------------+
