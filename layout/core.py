@@ -481,7 +481,7 @@ for x, caps in cap_strips:
         x += side + CAP_SPACE
 
 # vs cap under the nmos group, so its drop crosses only vin and vdac on the way to the vs track
-VS_CAP_X = 80.0
+VS_CAP_X = n_start + 6.5
 vs_cap_top = TAP_Y[0] - 3.0
 vs_cap_bottom = vs_cap_top - UNIT_SIDE
 rect("met3", VS_CAP_X - 1.0, vs_cap_bottom - 1.0, VS_CAP_X + UNIT_SIDE + 3.0, vs_cap_top + 1.0)
